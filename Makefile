@@ -1,0 +1,61 @@
+# ============================================================================
+# Makefile  Build and sign-off of the Embrell leaf library
+# ============================================================================
+
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
+LEAVES := dstage_pair dstage_dummy vcdl_branch
+MAGS   := $(LEAVES:%=build/mag/%.mag)
+
+# ----------------------------------------------------------------- targets ---
+.PHONY: all layouts signoff test own-tests stage-tolerance switch-leakage clean
+
+all: layouts signoff
+
+layouts: $(MAGS)
+
+build/mag/%.mag: leaves/%.tcl magic/draw.tcl magic/project.magicrc
+	@mkdir -p build/mag build/log
+	$(MAGIC) $< </dev/null >build/log/$*.magic.log 2>&1 || { cat build/log/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "no layout written for $*"; cat build/log/$*.magic.log; exit 1; }
+
+signoff: layouts
+	signoff run signoff/leaves.toml
+
+own-tests:
+	python3 -m pytest -q tests
+
+test: layouts own-tests signoff
+
+# ------------------------------------------------------ studies outside CI ---
+# The stage bench with its solver options and output step varied, at tt
+TOLERANCES := "reltol=1e-4 trtol=1/20u" "reltol=1e-4 trtol=1/10u" "reltol=1e-4 trtol=1/50u" \
+              "reltol=1e-5/0.1u" "reltol=1e-3/20u" "reltol=1e-3/2u"
+
+stage-tolerance:
+	@mkdir -p build/study/stage_tolerance
+	@cp benches/.spiceinit build/study/stage_tolerance/
+	@for case in $(TOLERANCES); do \
+	    options=$${case%/*}; step=$${case#*/}; \
+	    sed -e "s|^.option .*|.option $$options|" -e "s|tran 20u|tran $$step|" \
+	        -e "s|\.\./leaves/|$(CURDIR)/leaves/|" benches/stage.sp >build/study/stage_tolerance/stage.sp; \
+	    (cd build/study/stage_tolerance && ngspice -b stage.sp >stage.log 2>&1); \
+	    printf '%-26s %-6s %s\n' "$$options" "$$step" \
+	        "$$(grep -E '^(delay_a_us|gain_pct_per_mv)' build/study/stage_tolerance/stage.log | tr '\n' ' ')"; \
+	done
+
+# Off-switch leakage of the integrator, at two corners and two temperatures
+switch-leakage:
+	@mkdir -p build/study/switch_leakage
+	@cp benches/.spiceinit build/study/switch_leakage/
+	@for corner in tt ff; do for temp in 27 85; do \
+	    sed -e "s|mos_tt|mos_$$corner|" -e "s|^.param len|.temp $$temp\n.param len|" \
+	        benches/switch_leakage.sp >build/study/switch_leakage/probe.sp; \
+	    echo "$$corner $$temp C"; \
+	    (cd build/study/switch_leakage && ngspice -b probe.sp 2>&1 | grep '^length'); \
+	done; done
+
+clean:
+	rm -rf build

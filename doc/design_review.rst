@@ -1,0 +1,100 @@
+.. ===========================================================================
+.. design_review.rst  Findings of the plan reviews and their tests
+.. ===========================================================================
+
+=========================
+Design Review of the Plan
+=========================
+
+1 Findings of the First Review
+==============================
+
+The plan was reviewed before any design work. Each finding below is given with its failing case, its severity, the fix that the plan now carries and the test or run that covers it. A test marked *not built* does not exist yet, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Tuning through the starving gate sped the line as the voltage rose, so a widened VCDL2 starving NMOS lowered the balance V_CAL and neither fault of the widened NMOS could fail.
+     - high
+     - A PMOS tuning branch mirrored into every starving NMOS, so a rising tuning voltage slows its line. The offset VCDL sits in path 1 and each line has few slow edges.
+     - Rows ``tuning_sense`` and ``tuning_sense_vcdl2`` of the stage bench in ``signoff/leaves.toml``, at tt, ss and ff after extraction. The two fault entries and the sizing test of the calibration-range inequality are not built.
+   * - R2
+     - A PMOS-only integrator switch passes almost nothing near VSS, so V_CAL ratchets up and RST_N leaves it above 100 mV.
+     - high
+     - NMOS or transmission-gate switches with gates at VDD, C_s parked at V_CAL, reset through an NMOS, and K below 1.
+     - Integrator bench with single shares, a 16 ms hold and a reset from VDD: not built.
+   * - R3
+     - With sigma at 2.5 % of the line delay and 1 mV of ripple the step is 3.44 mV, and unequal steps raise it to 3.8 mV.
+     - high
+     - The lock point follows from the step ratio, and the targets are equal fine steps, sigma at most 0.6 mV and ripple at most 0.5 mV.
+     - Loop bench and the sizing test of the step sum: not built.
+   * - R4
+     - One coarse step of overshoot at the first CO low needs 25 to 80 fine periods to remove.
+     - high
+     - The step is halved at each CO reversal, RST_N restores the coarse step, and settling counts fine reversals.
+     - Loop bench at ss and ff at both supply limits: not built.
+   * - R5
+     - ``trnoise`` interpolates, so an edge sees 0.71 to 1.0 sigma, and it never repeats. A source on VCAL holds the loop.
+     - medium to high
+     - One seeded ``trrandom`` source on VED that changes once a clock, and a ``trnoise`` cross-check outside CI.
+     - Per-edge rms and lag-1 correlation checks and the ``trnoise`` run: not built.
+   * - R6
+     - Zero-bias rectifier sections settle in 9 to 260 us each, and a 20-section ladder in 3.6 to 165 ms against 0.2 ms.
+     - high
+     - The rectifier device is chosen for conductance per femtofarad, and the core takes the largest stage count that settles at ss.
+     - Detector bench pole at tt, ss and ff, and a 4-stage RF transient: not built.
+   * - R7
+     - At 0.56 CPU-seconds a clock for one 20-stage line, twelve loop runs need 2.8 CPU-hours.
+     - high
+     - Few slow stages, a minimal digital part, no timestep cap, and a budget of 1 CPU-second a clock and 450 clocks a run.
+     - ``cpu_s_per_clock`` of the stage bench, printed at every corner. The loop bench and a timed CI run on 2 cores are not built.
+   * - R8
+     - A sample with no balance point voids the mc run instead of counting a miss.
+     - medium
+     - The mc bench prints ``vcal_in_range = 0`` when it finds no balance.
+     - The widened-NMOS fault on the mc bench: not built.
+
+2 Cases of the Second Review
+============================
+
+The second review read the plan and the specification. Each case was worked with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - While C_s is parked its share switch is on, so the off precharge switches and the reset NMOS leak straight into C_H. A third of a 0.5 mV fine step in 16 ms on 12 pF allows 0.125 pA. An off ``sg13_lv_nmos`` of 0.15 um width with its gate at its source and 50 mV across it leaks 1.2 pA at 0.13 um length and 32 pA at 2 um (tt, 27 C), and 174 pA and 2.9 nA at ff and 85 C. The case holds. Note that a long channel leaks more than a short one in this kit, so the suggested long-channel switches would make it worse.
+     - high
+     - Every path from V_CAL to a rail, reset included, passes two series switches whose middle node is held near V_CAL between shares, so the inner switch sees almost no voltage. Switch lengths are chosen from the leakage probe, and each switch gets a leakage budget before the loop is drawn. The rule stands in the ``unbuilt:block/socl`` row of ``signoff/pending``.
+     - ``benches/switch_leakage.sp`` at tt and ff, 27 C and 85 C (``make switch-leakage``, outside CI). The integrator hold bench is not built.
+
+3 Findings During Design
+========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With ngspice's default tolerances the solver steps across the slow edges, because each node holds only a few femtocoulombs of charge. In the stage bench at tt the line delay then came out 4 % and 13 % long for output steps of 20 and 2 us, and the gain at 2.32 and -1.50 %/mV. The per-clock cost in the plan was measured at such tolerances.
+     - high
+     - Every transient bench sets ``reltol=1e-4`` and ``trtol=1``. At tt these give the same delay (9.10 us) and gain (1.68 %/mV) for output steps of 10, 20 and 50 us, within 0.2 % and 1.5 % of a run at ``reltol=1e-5`` with a 0.1 us step (``make stage-tolerance``, on the schematic netlists).
+     - The stage bench deck and its ``cpu_s_per_clock`` figure. ``make stage-tolerance`` runs outside CI.

@@ -1,0 +1,80 @@
+# ============================================================================
+# test_cpu_per_clock.py  Tests of the CPU-per-clock log reader
+# ============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/cpu_per_clock"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cpu_per_clock  # noqa: E402
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# ------------------------------------------------------------ good logs ---
+def test_cumulative_time_over_all_clocks():
+    assert cpu_per_clock.cpu_per_clock(read("two_runs.log")) == pytest.approx(0.75)
+
+
+def test_one_clock_is_enough():
+    assert cpu_per_clock.cpu_per_clock(read("one_clock.log")) == pytest.approx(0.8)
+
+
+def test_small_positive_time():
+    assert cpu_per_clock.cpu_per_clock(read("tiny_time.log")) == pytest.approx(5e-7)
+
+
+# ------------------------------------------------------------- bad logs ---
+@pytest.mark.parametrize("name", [
+    "zero_clocks.log",
+    "half_clock.log",
+    "falling_time.log",
+    "count_missing.log",
+    "garbled_time.log",
+    "garbled_clocks.log",
+    "empty_time.log",
+    "no_time.log",
+    "zero_time.log",
+])
+def test_bad_log_fails(name):
+    with pytest.raises(cpu_per_clock.LogError):
+        cpu_per_clock.cpu_per_clock(read(name))
+
+
+# ----------------------------------------------------------- as a script ---
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, str(ROOT / "benches/cpu_per_clock.py"), *arguments],
+                          capture_output=True, text=True, env=env)
+
+
+def test_script_prints_figure():
+    done = run(str(CASES / "two_runs.log"))
+    assert done.returncode == 0
+    assert done.stdout.strip() == "cpu_s_per_clock = 0.75"
+
+
+def test_script_reads_signoff_folder(tmp_path):
+    (tmp_path / "run.log").write_text(read("one_clock.log"))
+    done = run(env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0
+    assert done.stdout.strip() == "cpu_s_per_clock = 0.8"
+
+
+def test_script_fails_on_missing_log(tmp_path):
+    done = run(str(tmp_path / "absent.log"))
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_script_fails_on_garbled_log():
+    done = run(str(CASES / "garbled_time.log"))
+    assert done.returncode != 0
+    assert done.stdout == ""

@@ -1,0 +1,51 @@
+# Embrell SG13G2 Leaf Library and Wake-Up Receiver Baseband
+
+Embrell is a library of hand-drawn Magic layout primitives for the IHP SG13G2 process and the baseband of an always-on 433 MHz OOK wake-up receiver built from it. The receiver runs from a 0.4 V harvested rail on `sg13_lv` devices and follows the amplifier-free time-domain architecture of *A 0.25-V_DD 0.93-nW 1-Kbps Amplifier-and-Bias-Free Time-Domain Wake-Up Receiver* (Section II). It consists of an envelope detector, a VCDL time-domain comparator, an offset calibration loop and a 2 kHz ring oscillator.
+
+## 1 Usage
+
+Two commands set up and run everything on a fresh machine of the project's kind. The first builds every layout and netlist from source and runs sign-off, the second runs the own tests and every sign-off run.
+
+    make
+    make test
+
+`.ci/run` installs the Debian and Python packages that the build uses, prints the open items of `signoff/pending` and calls `make test`. Build products go to `build/`, which is never committed.
+
+## 2 Sign-off
+
+Sign-off is the command `signoff`, installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`, which lists every unmet figure and every part of the statement of work that is not built yet.
+
+The configurations are listed in the following table.
+
+| configuration | content |
+|---|---|
+| `signoff/leaves.toml` | the leaf cells and their benches, at the corners tt, ss and ff |
+| `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
+
+## 3 Tools
+
+The build needs the tools below. All of them except the Python packages are part of the machine image and are not served by a package registry.
+
+| tool | use |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction and the benches at every corner |
+| Magic 8.3 | painting the leaves, GDS output, extraction inside sign-off |
+| Netgen | LVS inside sign-off |
+| ngspice 45 | benches, with the kit's `.spiceinit` and `cornerMOSlv.lib` |
+| KLayout | the kit's DRC deck inside sign-off |
+| IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` |
+| Tcl, GNU Make, rsync, patch | painters and the build |
+| Python 3 with pytest | post scripts of the benches and their tests |
+
+## 4 Repository
+
+| folder | content |
+|---|---|
+| `magic/` | project magicrc and the drawing procedures shared by every painter |
+| `leaves/` | one painter and one SPICE netlist per leaf |
+| `benches/` | ngspice decks, the kit's `.spiceinit` and the post scripts |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | own tests, with inputs in `tests/cases/` |
+| `doc/` | the design review table and design notes |
+
+A bench runs standalone from its folder, for example `cd benches && PDK=ihp-sg13g2 ngspice -b stage.sp`.
