@@ -21,6 +21,9 @@ build/mag/%.mag: leaves/%.tcl magic/draw.tcl magic/project.magicrc
 	$(MAGIC) $< </dev/null >build/log/$*.magic.log 2>&1 || { cat build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "no layout written for $*"; cat build/log/$*.magic.log; exit 1; }
 
+# The dummy's painter draws its devices with the pair's procedures
+build/mag/dstage_dummy.mag: leaves/dstage_pair.tcl
+
 signoff: layouts
 	signoff run signoff/leaves.toml
 
