@@ -21,28 +21,28 @@ def read(name):
 
 # ------------------------------------------------------------ good logs ---
 def test_cumulative_time_over_all_clocks():
-    assert cpu_per_clock.cpu_per_clock(read("two_runs.log")) == pytest.approx(0.75)
+    assert cpu_per_clock.cpu_per_clock(read("two_runs.txt")) == pytest.approx(0.75)
 
 
 def test_one_clock_is_enough():
-    assert cpu_per_clock.cpu_per_clock(read("one_clock.log")) == pytest.approx(0.8)
+    assert cpu_per_clock.cpu_per_clock(read("one_clock.txt")) == pytest.approx(0.8)
 
 
 def test_small_positive_time():
-    assert cpu_per_clock.cpu_per_clock(read("tiny_time.log")) == pytest.approx(5e-7)
+    assert cpu_per_clock.cpu_per_clock(read("tiny_time.txt")) == pytest.approx(5e-7)
 
 
 # ------------------------------------------------------------- bad logs ---
 @pytest.mark.parametrize("name", [
-    "zero_clocks.log",
-    "half_clock.log",
-    "falling_time.log",
-    "count_missing.log",
-    "garbled_time.log",
-    "garbled_clocks.log",
-    "empty_time.log",
-    "no_time.log",
-    "zero_time.log",
+    "zero_clocks.txt",
+    "half_clock.txt",
+    "falling_time.txt",
+    "count_missing.txt",
+    "garbled_time.txt",
+    "garbled_clocks.txt",
+    "empty_time.txt",
+    "no_time.txt",
+    "zero_time.txt",
 ])
 def test_bad_log_fails(name):
     with pytest.raises(cpu_per_clock.LogError):
@@ -56,13 +56,13 @@ def run(*arguments, env=None):
 
 
 def test_script_prints_figure():
-    done = run(str(CASES / "two_runs.log"))
+    done = run(str(CASES / "two_runs.txt"))
     assert done.returncode == 0
     assert done.stdout.strip() == "cpu_s_per_clock = 0.75"
 
 
 def test_script_reads_signoff_folder(tmp_path):
-    (tmp_path / "run.log").write_text(read("one_clock.log"))
+    (tmp_path / "run.log").write_text(read("one_clock.txt"))
     done = run(env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0
     assert done.stdout.strip() == "cpu_s_per_clock = 0.8"
@@ -75,6 +75,6 @@ def test_script_fails_on_missing_log(tmp_path):
 
 
 def test_script_fails_on_garbled_log():
-    done = run(str(CASES / "garbled_time.log"))
+    done = run(str(CASES / "garbled_time.txt"))
     assert done.returncode != 0
     assert done.stdout == ""
