@@ -10,7 +10,7 @@ LEAVES := dstage_pair dstage_dummy vcdl_branch
 MAGS   := $(LEAVES:%=build/mag/%.mag)
 
 # ----------------------------------------------------------------- targets ---
-.PHONY: all layouts signoff test own-tests stage-tolerance switch-leakage clean
+.PHONY: all layouts signoff test own-tests stage-tolerance stage-cpu switch-leakage clean
 
 all: layouts signoff
 
@@ -48,6 +48,20 @@ stage-tolerance:
 	    printf '%-26s %-6s %s\n' "$$options" "$$step" \
 	        "$$(grep -E '^(delay_a_us|gain_pct_per_mv)' build/study/stage_tolerance/stage.log | tr '\n' ' ')"; \
 	done
+
+# CPU figure of the stage bench against the process's user time, less a run
+# of the same deck with its transients taken out
+stage-cpu:
+	@mkdir -p build/study/stage_cpu
+	@cp benches/.spiceinit build/study/stage_cpu/
+	@sed -e "s|\.\./leaves/|$(CURDIR)/leaves/|" benches/stage.sp >build/study/stage_cpu/full.sp
+	@sed -e '/^\* nominal tuning/,/^\.endc/{/^\.endc/!d}' build/study/stage_cpu/full.sp >build/study/stage_cpu/static.sp
+	@cd build/study/stage_cpu && \
+	    /usr/bin/time -f "%U" -o full.time ngspice -b full.sp >full.log 2>&1 && \
+	    /usr/bin/time -f "%U" -o static.time ngspice -b static.sp >static.log 2>&1
+	@echo "transient time, rusage: $$(grep 'Transient analysis time' build/study/stage_cpu/full.log | tail -1 | sed 's/.*= *//') s"
+	@echo "user time, full less static: $$(echo "$$(tail -1 build/study/stage_cpu/full.time) - $$(tail -1 build/study/stage_cpu/static.time)" | bc) s"
+	@python3 benches/cpu_per_clock.py build/study/stage_cpu/full.log
 
 # Off-switch leakage of the integrator, at two corners and two temperatures
 switch-leakage:

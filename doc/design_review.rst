@@ -54,7 +54,7 @@ The plan was reviewed before any design work. Each finding below is given with i
      - At 0.56 CPU-seconds a clock for one 20-stage line, twelve loop runs need 2.8 CPU-hours.
      - high
      - Few slow stages, a minimal digital part, no timestep cap, and a budget of 1 CPU-second a clock and 450 clocks a run.
-     - ``cpu_s_per_clock`` of the stage bench, printed at every corner. The loop bench and a timed CI run on 2 cores are not built.
+     - ``cpu_s_per_clock`` of the stage bench, printed at every corner. On the extracted leaves it gives 1.0 to 1.5 CPU-seconds a clock for two lines of six pairs at the tolerances of D1, which already reaches or exceeds the loop bench's budget of 1 CPU-second a clock for the whole RC-extracted core before the phase detector, the offset line and the loop logic are added. The budget of section 4.4 of the plan will not hold at these tolerances. The loop bench and a timed CI run on 2 cores are not built.
    * - R8
      - A sample with no balance point voids the mc run instead of counting a miss.
      - medium
@@ -98,3 +98,8 @@ The second review read the plan and the specification. Each case was worked with
      - high
      - Every transient bench sets ``reltol=1e-4`` and ``trtol=1``. At tt these give the same delay (9.10 us) and gain (1.68 %/mV) for output steps of 10, 20 and 50 us, within 0.2 % and 1.5 % of a run at ``reltol=1e-5`` with a 0.1 us step (``make stage-tolerance``, on the schematic netlists).
      - The stage bench deck and its ``cpu_s_per_clock`` figure. ``make stage-tolerance`` runs outside CI.
+   * - D2
+     - The first drawn pair ran the signal tracks beside the bias rails VB1 and VB2, with up to 1.1 fF from a line node to a rail. Every edge kicked both rails, and at ss and 0.35 V the extracted gain fell to 1.0 and 1.2 %/mV for the two lines against 2.06 %/mV on the schematic.
+     - high
+     - The bias rails lie at the bottom of the cell between VSS shields, over a VSS Metal1 plate, and no signal crosses them. Each switching net now couples less than 0.005 fF into either rail, and the extracted gain at ss and 0.35 V is 1.82 %/mV on both lines.
+     - Rows ``tuning_sense_supply`` and ``tuning_sense_supply_vcdl2`` (at least 0.5 %/mV at 0.35 V and 0.5 V) and ``pair_offset`` (within 0.5 %) of ``signoff/leaves.toml``, after extraction at tt, ss and ff.

@@ -7,16 +7,22 @@
 namespace eval stage {
     namespace path ::tcl::mathop
 
-    variable pitch   8.51
+    variable pitch   8.985
 
     # rails and tracks, {bottom top}
     variable vss     {0.00 0.30}
     variable vb1     {0.60 0.80}
-    variable track_a {1.20 1.40}
-    variable track_b {1.80 2.00}
-    variable vb2     {2.40 2.60}
+    variable guard   {1.01 1.21}
+    variable vb2     {1.42 1.62}
+    variable shield  {1.83 2.03}
+    variable track_a {3.50 3.70}
+    variable divider {3.91 4.11}
+    variable track_b {4.32 4.52}
     variable vdd     {4.75 5.05}
     variable well    {3.11 5.29}
+
+    # window in the ground plate around the bias strap, {left right}
+    variable window  {2.095 2.795}
 }
 
 proc stage::low  {span} { return [lindex $span 0] }
@@ -27,7 +33,10 @@ proc stage::high {span} { return [lindex $span 1] }
 proc stage::rails {width {untied {}}} {
     variable vss
     variable vb1
+    variable guard
     variable vb2
+    variable shield
+    variable divider
     variable vdd
     variable well
 
@@ -44,9 +53,14 @@ proc stage::rails {width {untied {}}} {
     }
     draw::paint m1 0 [low $vdd] $width [high $vdd]
 
-    # bias rails
-    draw::paint m2 0 [low $vb1] $width [high $vb1]
-    draw::paint m2 0 [low $vb2] $width [high $vb2]
+    # bias rails, each below a ground shield
+    draw::paint m2 0 [low $vb1]    $width [high $vb1]
+    draw::paint m2 0 [low $guard]  $width [high $guard]
+    draw::paint m2 0 [low $vb2]    $width [high $vb2]
+    draw::paint m2 0 [low $shield] $width [high $shield]
+
+    # ground line between the tracks of the two lines
+    draw::paint m2 0 [low $divider] $width [high $divider]
 }
 
 proc stage::rail_ports {width} {
@@ -60,76 +74,107 @@ proc stage::rail_ports {width} {
     draw::port VSS m1 0 [low $vss] $width [high $vss] ground
 }
 
+# Ground plate of one stage: under the bias rails, over the starving gate
+# and over the empty part of the p-channel row, open only around the bias
+# strap. The gate and the rails then face nothing but ground and bias.
+proc stage::plate {x} {
+    variable pitch
+    variable vss
+    variable guard
+    variable vb2
+    variable shield
+    variable divider
+    variable window
+    set bottom [high $vss]
+    set above  [+ [high $vb2] 0.225]
+
+    draw::paint m1 [+ $x 0.125]          $bottom [+ $x [low $window]] $above
+    draw::paint m1 [+ $x [high $window]] $bottom [+ $x $pitch -0.10]  [high $shield]
+    draw::paint m1 [+ $x 0.125]          $above  [+ $x 4.60]          3.26
+    draw::paint m1 [+ $x 0.125]          3.26    [+ $x 3.955]         4.53
+
+    # shields to the plate
+    draw::paint via1 [+ $x 0.155] [low $guard]   [+ $x 0.355] [high $guard]
+    draw::paint via1 [+ $x 7.00]  [low $guard]   [+ $x 7.20]  [high $guard]
+    draw::paint via1 [+ $x 0.155] [low $shield]  [+ $x 0.355] [high $shield]
+    draw::paint via1 [+ $x 0.155] [low $divider] [+ $x 0.355] [high $divider]
+}
+
 # Devices, contacts and source straps, the same in every stage and in the
 # dummy. Gate poly across the gap between the rows is left to the caller.
 proc stage::devices {x} {
-    variable vss
     variable vdd
 
+    # n-channel row: MS and MN on one diffusion, IN apart
+    draw::paint ndiff [+ $x 0.105] 0.80 [+ $x 4.675] 2.80
+    draw::paint ndiff [+ $x 4.675] 2.50 [+ $x 5.785] 2.80
+    draw::paint ndiff [+ $x 5.995] 1.80 [+ $x 8.675] 2.80
+
     # p-channel row: MP, IP
-    draw::paint pdiff [+ $x 0.31] 3.42 [+ $x 1.99] 3.72
-    draw::paint pdiff [+ $x 5.49] 3.42 [+ $x 8.20] 4.42
+    draw::paint pdiff [+ $x 4.105] 3.42 [+ $x 5.785] 3.72
+    draw::paint pdiff [+ $x 5.995] 3.42 [+ $x 8.675] 4.42
 
-    # n-channel row: MN and MS on one diffusion, IN sharing the source
-    draw::paint ndiff [+ $x 0.31] 2.50 [+ $x 1.22] 2.80
-    draw::paint ndiff [+ $x 1.22] 0.80 [+ $x 5.79] 2.80
-    draw::paint ndiff [+ $x 5.79] 1.80 [+ $x 8.20] 2.80
-
-    # gates: MP, MN, MS, IN, IP
-    draw::paint poly [+ $x 0.65] 3.24 [+ $x 1.65] 3.90
-    draw::paint poly [+ $x 0.65] 2.13 [+ $x 1.15] 2.98
-    draw::paint poly [+ $x 1.45] 0.43 [+ $x 5.45] 2.98
-    draw::paint poly [+ $x 5.86] 1.62 [+ $x 7.86] 2.98
-    draw::paint poly [+ $x 5.86] 3.24 [+ $x 7.86] 4.60
+    # gates: MS, MN, IN, MP, IP
+    draw::paint poly [+ $x 0.445] 0.43 [+ $x 4.445] 2.98
+    draw::paint poly [+ $x 4.945] 2.32 [+ $x 5.445] 2.98
+    draw::paint poly [+ $x 6.335] 1.62 [+ $x 8.335] 2.98
+    draw::paint poly [+ $x 4.445] 3.24 [+ $x 5.445] 4.09
+    draw::paint poly [+ $x 6.335] 3.24 [+ $x 8.335] 4.60
 
     # diffusion contacts
-    draw::cuts ndc [+ $x 0.38] 2.57 [+ $x 0.54] 2.73
-    draw::cuts ndc [+ $x 5.56] 0.87 [+ $x 5.72] 2.71
-    draw::cuts ndc [+ $x 7.97] 1.87 [+ $x 8.13] 2.73
-    draw::cuts pdc [+ $x 0.38] 3.49 [+ $x 0.54] 3.65
-    draw::cuts pdc [+ $x 1.76] 3.49 [+ $x 1.92] 3.65
-    draw::cuts pdc [+ $x 5.56] 3.49 [+ $x 5.72] 4.35
-    draw::cuts pdc [+ $x 7.97] 3.49 [+ $x 8.13] 4.35
+    draw::cuts ndc [+ $x 0.175] 0.87 [+ $x 0.335] 2.73
+    draw::cuts ndc [+ $x 5.555] 2.57 [+ $x 5.715] 2.73
+    draw::cuts ndc [+ $x 6.065] 1.87 [+ $x 6.225] 2.71
 
-    # gate contacts below MN and MS
+    # Contact the IN drain on its upper half only, to clear the ground plate
+    # that runs under the shield rail.
+    draw::cuts ndc [+ $x 8.445] 2.26 [+ $x 8.605] 2.73
+    draw::cuts pdc [+ $x 4.175] 3.49 [+ $x 4.335] 3.65
+    draw::cuts pdc [+ $x 5.555] 3.49 [+ $x 5.715] 3.65
+    draw::cuts pdc [+ $x 6.065] 3.49 [+ $x 6.225] 4.35
+    draw::cuts pdc [+ $x 8.445] 3.49 [+ $x 8.605] 4.35
+
+    # gate contacts: MS below its device, MP above
     # Cap the MS contact's Metal1 along x: capped along y it comes within
     # 0.15 um of the ground rail.
-    draw::cuts pc [+ $x 0.82] 2.20 [+ $x 0.98] 2.36
-    draw::cuts pc [+ $x 3.37] 0.50 [+ $x 3.53] 0.66 x
+    draw::cuts pc [+ $x 2.365] 0.50 [+ $x 2.525] 0.66 x
+    draw::cuts pc [+ $x 4.865] 3.86 [+ $x 5.025] 4.02
 
-    # sources to the rails
-    draw::paint m1 [+ $x 5.56] [high $vss] [+ $x 5.72] 2.76
-    draw::paint m1 [+ $x 1.76] 3.44        [+ $x 1.92] [low $vdd]
-    draw::paint m1 [+ $x 5.56] 3.44        [+ $x 5.72] [low $vdd]
+    # sources to the rails; MS's is part of the ground plate
+    draw::paint m1 [+ $x 6.065] 1.62 [+ $x 6.225] 2.76
+    draw::paint m1 [+ $x 4.175] 3.44 [+ $x 4.335] [low $vdd]
+    draw::paint m1 [+ $x 6.065] 3.44 [+ $x 6.225] [low $vdd]
 }
 
-# One delay stage. Its input, output and bias straps cross both tracks and
-# both bias rails; only the vias pick the stage's own.
+# One delay stage. Its input and output straps cross both tracks and its
+# bias strap both bias rails; only the vias pick the stage's own.
 proc stage::stage {x track bias} {
     variable track_a
+    variable track_b
     variable vb2
     devices $x
+    plate   $x
 
-    # input MP/MN: one gate through the gap, strap down to the tracks
-    draw::paint poly [+ $x 0.65]  2.98                     [+ $x 1.15]  3.24
-    draw::paint m1   [+ $x 0.795] [- [low $track_a] 0.045] [+ $x 1.005] 2.41
+    # input MP/MN: one gate through the gap, strap up to the tracks
+    draw::paint poly [+ $x 4.945] 2.98 [+ $x 5.445] 3.24
+    draw::paint m1   [+ $x 4.84]  [- [low $track_a] 0.045] [+ $x 5.05] [+ [high $track_b] 0.045]
 
-    # inner node X: drains MP/MN to the IP/IN gate, across the gap
-    draw::paint poly [+ $x 5.86] 2.98 [+ $x 7.86] 3.24
-    draw::cuts  pc   [+ $x 5.93] 2.94 [+ $x 6.09] 3.10 x
-    draw::paint m1   [+ $x 0.38] 2.52 [+ $x 0.54] 3.70
-    draw::paint m1   [+ $x 0.38] 2.94 [+ $x 6.14] 3.10
+    # inner node X: drains MN/MP to the IN/IP gate, across the gap
+    draw::paint poly [+ $x 6.335] 2.98 [+ $x 8.335] 3.24
+    draw::cuts  pc   [+ $x 6.405] 2.94 [+ $x 6.565] 3.10 x
+    draw::paint m1   [+ $x 5.555] 2.52 [+ $x 5.715] 3.70
+    draw::paint m1   [+ $x 5.555] 2.94 [+ $x 6.615] 3.10
 
-    # output IP/IN, down to the tracks
-    draw::paint m1 [+ $x 7.945] [- [low $track_a] 0.045] [+ $x 8.155] 4.40
+    # output IN/IP, up to the tracks
+    draw::paint m1 [+ $x 8.42] 2.21 [+ $x 8.63] [+ [high $track_b] 0.045]
 
     # bias strap of the starving gate, up to both bias rails
-    draw::paint m1 [+ $x 3.32] 0.50 [+ $x 3.58] [+ [high $vb2] 0.045]
+    draw::paint m1 [+ $x 2.315] 0.50 [+ $x 2.575] [+ [high $vb2] 0.045]
 
     # vias to the stage's own track and bias rail
-    draw::paint via1 [+ $x 0.80] [low $track] [+ $x 1.00] [high $track]
-    draw::paint via1 [+ $x 7.95] [low $track] [+ $x 8.15] [high $track]
-    draw::paint via1 [+ $x 3.35] [low $bias]  [+ $x 3.55] [high $bias]
+    draw::paint via1 [+ $x 4.845] [low $track] [+ $x 5.045] [high $track]
+    draw::paint via1 [+ $x 8.425] [low $track] [+ $x 8.625] [high $track]
+    draw::paint via1 [+ $x 2.345] [low $bias]  [+ $x 2.545] [high $bias]
 }
 
 # The dummy's painter sources this file for the procedures only.
@@ -148,17 +193,17 @@ stage::stage $b $stage::track_b $stage::vb2
 
 # Tracks, cut inside each stage between its input and its output, and
 # their ports at the cell edges where the next pair abuts. Output pieces
-# start 0.12 um before their via so that B_OUT, cut short by the cell
+# start 0.725 um before the cell edge so that B_OUT, cut short by the
 # edge, still has the Metal2 minimum area.
-set in_end    1.045
-set out_start 7.785
+set in_end    5.09
+set out_start [expr {$stage::pitch - 0.725}]
 set edge      [expr {$width - 0.20}]
 lassign $stage::track_a a_low a_high
 lassign $stage::track_b b_low b_high
 
-draw::paint m2 0                       $a_low [expr {$a + $in_end}] $a_high
+draw::paint m2 0                        $a_low [expr {$a + $in_end}] $a_high
 draw::paint m2 [expr {$a + $out_start}] $a_low $width                $a_high
-draw::paint m2 0                       $b_low [expr {$b + $in_end}] $b_high
+draw::paint m2 0                        $b_low [expr {$b + $in_end}] $b_high
 draw::paint m2 [expr {$b + $out_start}] $b_low $width                $b_high
 
 draw::port A_IN  m2 0     $a_low 0.20   $a_high

@@ -1,0 +1,96 @@
+.. ===========================================================================
+.. delay_stage.rst  Datasheet of the delay-stage leaves
+.. ===========================================================================
+
+=========================================
+Delay-Stage Leaves: Datasheet
+=========================================
+
+1 Circuit
+=========
+
+Each delay stage is a current-starved inverter followed by a plain inverter, so it does not invert and it contributes one slow edge on a rising launch. The starved inverter pulls its inner node X low through the switch MN and the starving NMOS MS. Its rising edge is fast because MP is not starved. The gate of every MS of a line is the bias rail of that line, which is the diode of the line's tuning branch. A rising tuning voltage lowers the branch current, so the line slows.
+
+The tuning branch feeds the mirror diode from two PMOS stacks. The tuned stack has its gates on VT. The fixed stack has its gates on VFIX, which is tied to VDD to turn it off or to VSS to add a fixed part that lowers the gain ratio K of the VCDL2 line.
+
+The devices are given in the following table. Sizes are W/L in um.
+
+=========  =============  ========  =============================
+device     type           W/L       function
+=========  =============  ========  =============================
+MP         sg13_lv_pmos   0.3/1     pull-up of X
+MN         sg13_lv_nmos   0.3/0.5   switch of X
+MS         sg13_lv_nmos   2/4       starving device, gate on VB
+IP         sg13_lv_pmos   1/2       output inverter, load of X
+IN         sg13_lv_nmos   1/2       output inverter, load of X
+T1, T2     sg13_lv_pmos   0.15/10   tuned stack of the branch
+F1, F2     sg13_lv_pmos   0.15/10   fixed stack of the branch
+D          sg13_lv_nmos   2/4       mirror diode, drawn as MS
+=========  =============  ========  =============================
+
+2 Cells and Ports
+=================
+
+The three cells abut in one row. ``dstage_pair`` holds one VCDL1 stage (A) and one VCDL2 stage (B). B is a translated copy of A. Each line's signal enters on the left edge and leaves on the right edge on the same track, so pairs chain by abutment. ``dstage_dummy`` carries the devices of one stage with every gate tied off and ends a row on either side.
+
+=================  =======================================  =============
+cell               ports                                    size (um)
+=================  =======================================  =============
+``dstage_pair``    A_IN A_OUT B_IN B_OUT VB1 VB2 VDD VSS    17.97 x 5.29
+``dstage_dummy``   VB1 VB2 VDD VSS                          8.985 x 5.29
+``vcdl_branch``    VT VFIX VB VDD VSS                       27.53 x 2.81
+=================  =======================================  =============
+
+The rails and tracks of the pair and the dummy lie at the heights below, so every cell of a row joins them by abutment.
+
+=================  ======  ===========
+line               metal   y (um)
+=================  ======  ===========
+VSS rail           Metal1  0.00-0.30
+VB1                Metal2  0.60-0.80
+VSS shield         Metal2  1.01-1.21
+VB2                Metal2  1.42-1.62
+VSS shield         Metal2  1.83-2.03
+track A            Metal2  3.50-3.70
+VSS shield         Metal2  3.91-4.11
+track B            Metal2  4.32-4.52
+VDD rail           Metal1  4.75-5.05
+=================  ======  ===========
+
+The bias rails are the most sensitive nodes of the comparator. Each is the gate of a diode carrying a few nanoamperes, about 11 MOhm at tt and 240 MOhm at ss and 0.35 V. No signal runs beside or across them, and a VSS Metal1 plate lies under them. Each switching net couples less than 0.005 fF into either rail in the extracted pair.
+
+3 Performance
+=============
+
+The stage bench builds a VCDL1 line and a VCDL2 line of five pairs each, with a pair as load and a dummy at each end, and launches one rising edge a clock into both. The figures below come from ``signoff run signoff/leaves.toml`` on the leaves extracted by Magic with wiring capacitance, with both tuning voltages at 0 V and both fixed stacks off.
+
+======================================  ======  ======  ======  =======
+figure                                  tt      ss      ff      unit
+======================================  ======  ======  ======  =======
+line delay, VCDL1                       9.83    38.3    3.31    us
+gain, VCDL1                             1.65    2.29    1.07    %/mV
+gain, VCDL2                             1.65    2.29    1.07    %/mV
+branch log-slope, operating points      1.87    2.67    1.20    %/mV
+gain over branch log-slope              0.88    0.86    0.89
+share of the line delay, one slow edge  0.140   0.140   0.136
+VCDL2 delay against VCDL1               -0.115  -0.106  -0.112  %
+branch current                          2.68    0.58    9.28    nA
+======================================  ======  ======  ======  =======
+
+At the supply limits the same run gives the figures below.
+
+=====================  ========  ========  ========  ========  ========  ========  =====
+figure                 tt 0.35   tt 0.5    ss 0.35   ss 0.5    ff 0.35   ff 0.5    unit
+=====================  ========  ========  ========  ========  ========  ========  =====
+line delay, VCDL1      20.6      3.43      99.7      7.67      5.10      1.78      us
+gain, VCDL1            1.93      1.03      1.82      1.42      1.31      0.73      %/mV
+gain over log-slope    0.78      0.92      0.64      0.92      0.84      0.93
+branch current         0.92      11.2      0.14      4.55      4.70      24.5      nA
+=====================  ========  ========  ========  ========  ========  ========  =====
+
+The gain follows the branch log-slope within 15 % at 0.4 V, as the model tau = m C dV / I predicts. At low supply the fast edges carry more of the delay. At ss and 0.35 V the branch carries 0.14 nA, so the bias rail (about 240 MOhm) needs tens of microseconds to recover from the kick of each edge, and the gain falls to 0.64 of the log-slope. That cause follows from the rail's impedance and was not isolated by a simulation of its own. The line delay at 0.35 V exceeds the 62.5 us that fits half of a quarter period at 2 kHz. It is held against the ring oscillator's period, built from the same stages, once that block exists.
+
+4 Simulation
+============
+
+The bench sets ``reltol=1e-4`` and ``trtol=1``. With the defaults the solver steps across the slow edges, and the delay and gain scatter with the output step (``make stage-tolerance``). At these settings the bench costs 1.0 to 1.5 CPU-seconds a clock on the extracted leaves, as ``cpu_s_per_clock`` of the same run gives with nine runs sharing eight cores. The figure was compared once with the user time of the process less that of the same deck without its transients (``make stage-cpu``: 3.37 s from the solver against 3.57 s).
