@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
 LEAVES := dstage_pair dstage_dummy vcdl_branch
-MAGS   := $(LEAVES:%=build/mag/%.mag)
+MAGS   := $(LEAVES:%=build/mag/%.mag) build/mag/abutment_row.mag
 
 # ----------------------------------------------------------------- targets ---
 .PHONY: all layouts signoff test own-tests stage-tolerance stage-cpu switch-leakage clean
@@ -16,13 +16,21 @@ all: layouts signoff
 
 layouts: $(MAGS)
 
-build/mag/%.mag: leaves/%.tcl magic/draw.tcl magic/project.magicrc
+# paint CELL: run the first prerequisite in Magic, which writes build/mag/CELL.mag
+define paint
 	@mkdir -p build/mag build/log
-	$(MAGIC) $< </dev/null >build/log/$*.magic.log 2>&1 || { cat build/log/$*.magic.log; exit 1; }
-	@test -s $@ || { echo "no layout written for $*"; cat build/log/$*.magic.log; exit 1; }
+	$(MAGIC) $< </dev/null >build/log/$(1).magic.log 2>&1 || { cat build/log/$(1).magic.log; exit 1; }
+	@test -s $@ || { echo "no layout written for $(1)"; cat build/log/$(1).magic.log; exit 1; }
+endef
+
+build/mag/%.mag: leaves/%.tcl magic/draw.tcl magic/project.magicrc
+	$(call paint,$*)
 
 # The dummy's painter draws its devices with the pair's procedures
 build/mag/dstage_dummy.mag: leaves/dstage_pair.tcl
+
+build/mag/abutment_row.mag: tests/cases/abutment_row.tcl build/mag/dstage_pair.mag build/mag/dstage_dummy.mag
+	$(call paint,abutment_row)
 
 signoff: layouts
 	signoff run signoff/leaves.toml

@@ -41,7 +41,7 @@ cell               ports                                    size (um)
 ``vcdl_branch``    VT VFIX VB VDD VSS                       27.53 x 2.81
 =================  =======================================  =============
 
-The rails and tracks of the pair and the dummy lie at the heights below, so every cell of a row joins them by abutment.
+The rails and tracks of the pair and the dummy lie at the heights below, so every cell of a row joins them by abutment. A row of a dummy, two pairs and a dummy (``abutment_row``, painted by ``tests/cases/abutment_row.tcl``) is signed off whole with the leaves. The fault ``pair_track_short`` shortens the A output track of the pair by 0.1 um, which leaves the pair alone clean, and LVS of the row must catch it.
 
 =================  ======  ===========
 line               metal   y (um)

@@ -19,7 +19,7 @@ The configurations are listed in the following table.
 
 | configuration | content |
 |---|---|
-| `signoff/leaves.toml` | the leaf cells and their benches, at the corners tt, ss and ff |
+| `signoff/leaves.toml` | the leaf cells, a short abutted row of them and their benches, at the corners tt, ss and ff |
 | `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
 
 ## 3 Tools
