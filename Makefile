@@ -2,8 +2,11 @@
 # Makefile  Build and sign-off of the Embrell leaf library
 # ============================================================================
 
-export PDK      := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
+endif
 
 MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
 LEAVES := dstage_pair dstage_dummy vcdl_branch
