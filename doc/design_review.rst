@@ -99,7 +99,7 @@ The second review read the plan and the specification. Each case was worked with
      - Every transient bench sets ``reltol=1e-4`` and ``trtol=1``. At tt these give the same delay (9.10 us) and gain (1.68 %/mV) for output steps of 10, 20 and 50 us, within 0.2 % and 1.5 % of a run at ``reltol=1e-5`` with a 0.1 us step (``make stage-tolerance``, on the schematic netlists).
      - The stage bench deck and its ``cpu_s_per_clock`` figure. ``make stage-tolerance`` runs outside CI.
    * - D2
-     - The first drawn pair ran the signal tracks beside the bias rails VB1 and VB2, with up to 1.1 fF from a line node to a rail. Every edge kicked both rails, and at ss and 0.35 V the extracted gain fell to 1.0 and 1.2 %/mV for the two lines against 2.06 %/mV on the schematic.
+     - The first drawn pair ran the signal tracks beside the bias rails VB1 and VB2, with up to 1.1 fF from a line node to a rail. Every edge kicked both rails, and at ss and 0.35 V the extracted gain fell to 1.0 and 1.2 %/mV for the two lines against 2.06 %/mV on the schematic (``signoff sim signoff/leaves.toml stage --corner ss --at vdd=0.35``, with and without ``--schematic``, on that layout).
      - high
      - The bias rails lie at the bottom of the cell between VSS shields, over a VSS Metal1 plate, and no signal crosses them. Each switching net now couples less than 0.005 fF into either rail, and the extracted gain at ss and 0.35 V is 1.82 and 1.81 %/mV for the two lines (``signoff run signoff/leaves.toml``).
      - Rows ``tuning_sense_supply`` and ``tuning_sense_supply_vcdl2`` (at least 0.5 %/mV at 0.35 V and 0.5 V) and ``pair_offset`` (within 0.5 %) of ``signoff/leaves.toml``, after extraction at tt, ss and ff.
