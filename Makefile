@@ -44,13 +44,18 @@ own-tests:
 test: layouts own-tests signoff
 
 # ------------------------------------------------------ studies outside CI ---
+# study NAME: a run folder under build/study with the kit's start-up file
+define study
+	@mkdir -p build/study/$(1)
+	@cp benches/.spiceinit build/study/$(1)/
+endef
+
 # The stage bench with its solver options and output step varied, at tt
 TOLERANCES := "reltol=1e-4 trtol=1/20u" "reltol=1e-4 trtol=1/10u" "reltol=1e-4 trtol=1/50u" \
               "reltol=1e-5/0.1u" "reltol=1e-3/20u" "reltol=1e-3/2u"
 
 stage-tolerance:
-	@mkdir -p build/study/stage_tolerance
-	@cp benches/.spiceinit build/study/stage_tolerance/
+	$(call study,stage_tolerance)
 	@for case in $(TOLERANCES); do \
 	    options=$${case%/*}; step=$${case#*/}; \
 	    sed -e "s|^.option .*|.option $$options|" -e "s|tran 20u|tran $$step|" \
@@ -63,8 +68,7 @@ stage-tolerance:
 # CPU figure of the stage bench against the process's user time, less a run
 # of the same deck with its transients taken out
 stage-cpu:
-	@mkdir -p build/study/stage_cpu
-	@cp benches/.spiceinit build/study/stage_cpu/
+	$(call study,stage_cpu)
 	@sed -e "s|\.\./leaves/|$(CURDIR)/leaves/|" benches/stage.sp >build/study/stage_cpu/full.sp
 	@sed -e '/^\* nominal tuning/,/^\.endc/{/^\.endc/!d}' build/study/stage_cpu/full.sp >build/study/stage_cpu/static.sp
 	@cd build/study/stage_cpu && \
@@ -76,8 +80,7 @@ stage-cpu:
 
 # Off-switch leakage of the integrator, at two corners and two temperatures
 switch-leakage:
-	@mkdir -p build/study/switch_leakage
-	@cp benches/.spiceinit build/study/switch_leakage/
+	$(call study,switch_leakage)
 	@for corner in tt ff; do for temp in 27 85; do \
 	    sed -e "s|mos_tt|mos_$$corner|" -e "s|^.param len|.temp $$temp\n.param len|" \
 	        benches/switch_leakage.sp >build/study/switch_leakage/probe.sp; \

@@ -46,12 +46,6 @@ let ibranch_na = ibranch[0] * 1e9
 print branch_pct_per_mv ibranch_na
 set branch = $&branch_pct_per_mv
 
-* branch swing over 60 mV
-dc vt1 -30m 30m 60m
-let iswing = -i(vbr1)
-let swing_mv_per_dec = 60 * ln(10) / (ln(iswing[0]) - ln(iswing[1]))
-print swing_mv_per_dec
-
 * nominal tuning, two clocks
 tran 20u 1m
 rusage trantime

@@ -93,4 +93,4 @@ The gain follows the branch log-slope within 15 % at 0.4 V, as the model tau = m
 4 Simulation
 ============
 
-The bench sets ``reltol=1e-4`` and ``trtol=1``. With the defaults the solver steps across the slow edges, and the delay and gain scatter with the output step (``make stage-tolerance``). At these settings the bench costs 1.0 to 1.5 CPU-seconds a clock on the extracted leaves, as ``cpu_s_per_clock`` of the same run gives with nine runs sharing eight cores. The figure was compared once with the user time of the process less that of the same deck without its transients (``make stage-cpu``: 3.37 s from the solver against 3.57 s).
+The bench sets ``reltol=1e-4`` and ``trtol=1``. With the defaults the solver steps across the slow edges, and the delay and gain scatter with the output step (``make stage-tolerance``). At these settings the bench costs 1.0 to 1.5 CPU-seconds a clock on the extracted leaves, as ``cpu_s_per_clock`` of the same run gives with nine runs sharing eight cores. The figure was compared once with the user time of the process less that of the same deck without its transients (``make stage-cpu``: 3.37 s from the solver against 3.57 s in one run and 4.20 s against 4.82 s in another, so the figure reads 6 to 13 % low because it leaves out measures and output).

@@ -54,7 +54,7 @@ The plan was reviewed before any design work. Each finding below is given with i
      - At 0.56 CPU-seconds a clock for one 20-stage line, twelve loop runs need 2.8 CPU-hours.
      - high
      - Few slow stages, a minimal digital part, no timestep cap, and a budget of 1 CPU-second a clock and 450 clocks a run.
-     - ``cpu_s_per_clock`` of the stage bench, printed at every corner. On the extracted leaves it gives 1.0 to 1.5 CPU-seconds a clock for two lines of six pairs at the tolerances of D1, which already reaches or exceeds the loop bench's budget of 1 CPU-second a clock for the whole RC-extracted core before the phase detector, the offset line and the loop logic are added. The budget of section 4.4 of the plan will not hold at these tolerances. The loop bench and a timed CI run on 2 cores are not built.
+     - ``cpu_s_per_clock`` of the stage bench, printed at every corner. On the extracted leaves (``signoff run signoff/leaves.toml``) it gives 1.0 to 1.5 CPU-seconds a clock for two lines of six pairs at the tolerances of D1, which already reaches or exceeds the loop bench's budget of 1 CPU-second a clock for the whole RC-extracted core before the phase detector, the offset line and the loop logic are added. The budget of section 4.4 of the plan will not hold at these tolerances. The loop bench and a timed CI run on 2 cores are not built.
    * - R8
      - A sample with no balance point voids the mc run instead of counting a miss.
      - medium
