@@ -9,11 +9,12 @@ $(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
 endif
 
 MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
-LEAVES := dstage_pair dstage_dummy vcdl_branch
+LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage
 MAGS   := $(LEAVES:%=build/mag/%.mag) build/mag/abutment_row.mag
 
 # ----------------------------------------------------------------- targets ---
-.PHONY: all layouts signoff test own-tests stage-tolerance stage-cpu switch-leakage clean
+.PHONY: all layouts signoff test own-tests stage-tolerance stage-cpu switch-leakage rectifier-choice \
+        junction-average pd-tolerance clean
 
 all: layouts signoff
 
@@ -50,20 +51,26 @@ define study
 	@cp benches/.spiceinit build/study/$(1)/
 endef
 
-# The stage bench with its solver options and output step varied, at tt
+# sweep NAME,BENCH,CASES,EDIT,FIGURES: the bench at tt once for each case
+# "options/step", with EDIT setting the output step
+define sweep
+	$(call study,$(1))
+	@for case in $(3); do \
+	    options=$${case%/*}; step=$${case#*/}; \
+	    sed -e "s|^.option .*|.option $$options|" -e "$(4)" \
+	        -e "s|\.\./leaves/|$(CURDIR)/leaves/|" benches/$(2).sp >build/study/$(1)/$(2).sp; \
+	    (cd build/study/$(1) && ngspice -b $(2).sp >$(2).log 2>&1); \
+	    printf '%-46s %-5s %s\n' "$$options" "$$step" \
+	        "$$(grep -E '^($(5))' build/study/$(1)/$(2).log | tr '\n' ' ')"; \
+	done
+endef
+
+# The stage bench with its solver options and output step varied
 TOLERANCES := "reltol=1e-4 trtol=1/20u" "reltol=1e-4 trtol=1/10u" "reltol=1e-4 trtol=1/50u" \
               "reltol=1e-5/0.1u" "reltol=1e-3/20u" "reltol=1e-3/2u"
 
 stage-tolerance:
-	$(call study,stage_tolerance)
-	@for case in $(TOLERANCES); do \
-	    options=$${case%/*}; step=$${case#*/}; \
-	    sed -e "s|^.option .*|.option $$options|" -e "s|tran 20u|tran $$step|" \
-	        -e "s|\.\./leaves/|$(CURDIR)/leaves/|" benches/stage.sp >build/study/stage_tolerance/stage.sp; \
-	    (cd build/study/stage_tolerance && ngspice -b stage.sp >stage.log 2>&1); \
-	    printf '%-26s %-6s %s\n' "$$options" "$$step" \
-	        "$$(grep -E '^(delay_a_us|gain_pct_per_mv)' build/study/stage_tolerance/stage.log | tr '\n' ' ')"; \
-	done
+	$(call sweep,stage_tolerance,stage,$(TOLERANCES),s|tran 20u|tran $$step|,delay_a_us|gain_pct_per_mv)
 
 # CPU figure of the stage bench against the process's user time, less a run
 # of the same deck with its transients taken out
@@ -87,6 +94,30 @@ switch-leakage:
 	    echo "$$corner $$temp C"; \
 	    (cd build/study/switch_leakage && ngspice -b probe.sp 2>&1 | grep '^length'); \
 	done; done
+
+# Zero-bias conductance per femtofarad of the rectifier candidates
+rectifier-choice:
+	$(call study,rectifier_choice)
+	@for corner in tt ss ff; do \
+	    sed -e "s/_tt/_$$corner/" benches/rectifier_choice.sp >build/study/rectifier_choice/probe.sp; \
+	    echo "$$corner"; \
+	    (cd build/study/rectifier_choice && ngspice -b probe.sp 2>&1 | grep -E '^(length|[0-9])'); \
+	done
+
+# Phase-detector offset against solver tolerances and output step, at tt
+PD_TOLERANCES := "reltol=1e-5 trtol=1 chgtol=1e-18 vntol=1e-8/100n" \
+                 "reltol=1e-5 trtol=1 chgtol=1e-18 vntol=1e-8/200n" \
+                 "reltol=1e-5 trtol=1 chgtol=1e-18 vntol=1e-8/1u" \
+                 "reltol=1e-4 trtol=1/200n" "reltol=1e-4 trtol=1/1u"
+
+pd-tolerance:
+	$(call sweep,pd_tolerance,pd,$(PD_TOLERANCES),s|^set step = .*|set step = $$step|,offset_ns|hysteresis_ns|wrong_decisions)
+
+# Average current of a built-in junction diode at 10 kHz and 433 MHz
+junction-average:
+	$(call study,junction_average)
+	@cp benches/junction_average.sp build/study/junction_average/
+	@cd build/study/junction_average && ngspice -b junction_average.sp 2>&1 | grep 'Hz:'
 
 clean:
 	rm -rf build

@@ -61,6 +61,16 @@ let edge_share = (t_x3 - t_a2) / (t_a5 - t_launch)
 let slow_share = 5 * edge_share
 let offset_pct = (t_b5 - t_a5) / (t_a5 - t_launch) * 100
 print delay_a_us delay_b_us edge_share slow_share offset_pct
+
+* rise of the line's end, 10 to 90 %, the edge that the phase detector sees
+let low = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
+set low = $&low
+set high = $&high
+meas tran t_end_low when v(a5)=$low rise=2
+meas tran t_end_high when v(a5)=$high rise=2
+let end_rise_us = (t_end_high - t_end_low) * 1e6
+print end_rise_us
 set delay_a = $&delay_a_us
 set delay_b = $&delay_b_us
 

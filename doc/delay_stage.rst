@@ -75,6 +75,7 @@ gain over branch log-slope              0.88    0.86    0.89
 share of the line delay, one slow edge  0.140   0.140   0.136
 VCDL2 delay against VCDL1               -0.115  -0.106  -0.112  %
 branch current                          2.68    0.58    9.28    nA
+rise of the line's end, 10 to 90 %      0.272   1.11    0.094   us
 ======================================  ======  ======  ======  =======
 
 At the supply limits the same run gives the figures below.
@@ -86,6 +87,7 @@ line delay, VCDL1      20.6      3.43      99.7      7.67      5.10      1.78   
 gain, VCDL1            1.93      1.03      1.82      1.42      1.31      0.73      %/mV
 gain over log-slope    0.78      0.92      0.64      0.92      0.84      0.93
 branch current         0.92      11.2      0.14      4.55      4.70      24.5      nA
+rise of the line's end 0.616     0.089     3.91      0.202     0.157     0.049     us
 =====================  ========  ========  ========  ========  ========  ========  =====
 
 The gain follows the branch log-slope within 15 % at 0.4 V, as the model tau = m C dV / I predicts. At low supply the fast edges carry more of the delay. At ss and 0.35 V the branch carries 0.14 nA, so the bias rail (about 240 MOhm) needs tens of microseconds to recover from the kick of each edge, and the gain falls to 0.64 of the log-slope. That cause follows from the rail's impedance and was not isolated by a simulation of its own. The line delay at 0.35 V exceeds the 62.5 us that fits half of a quarter period at 2 kHz. It is held against the ring oscillator's period, built from the same stages, once that block exists.

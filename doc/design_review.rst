@@ -49,7 +49,7 @@ The plan was reviewed before any design work. Each finding below is given with i
      - Zero-bias rectifier sections settle in 9 to 260 us each, and a 20-section ladder in 3.6 to 165 ms against 0.2 ms.
      - high
      - The rectifier device is chosen for conductance per femtofarad, and the core takes the largest stage count that settles at ss.
-     - Detector bench pole at tt, ss and ff, and a 4-stage RF transient: not built.
+     - The rectifier bench on the extracted ``rectifier_stage`` at tt, ss and ff: rows ``detector_settling`` (a 4-stage ladder within 200 us), ``rectifier_coupling`` and ``square_law_check`` of ``signoff/leaves.toml``. A plain ``sg13_lv_nmos`` of 1 um length gives the most conductance per femtofarad at ss (``make rectifier-choice``). The section time constant is 18.4 us at ss, so the largest ladder within 0.2 ms has 5 stages (184 us) and 20 stages take 2.9 ms (``signoff run signoff/leaves.toml``). The detector bench with its pole and the 4-stage RF transient are not built.
    * - R7
      - At 0.56 CPU-seconds a clock for one 20-stage line, twelve loop runs need 2.8 CPU-hours.
      - high
@@ -103,3 +103,8 @@ The second review read the plan and the specification. Each case was worked with
      - high
      - The bias rails lie at the bottom of the cell between VSS shields, over a VSS Metal1 plate, and no signal crosses them. Each switching net now couples less than 0.005 fF into either rail, and the extracted gain at ss and 0.35 V is 1.82 and 1.81 %/mV for the two lines (``signoff run signoff/leaves.toml``).
      - Rows ``tuning_sense_supply`` and ``tuning_sense_supply_vcdl2`` (at least 0.5 %/mV at 0.35 V and 0.5 V) and ``pair_offset`` (within 0.5 %) of ``signoff/leaves.toml``, after extraction at tt, ss and ff.
+   * - D3
+     - The rectified current of a zero-bias stage at 433 MHz is a fraction of a picoampere under about 100 pA of displacement current. Averaged over whole RF cycles, it drifts with the time step, and even extrapolated to zero step it reads 1.8, 4.9 and 1.2 times the quasi-static value at tt, ss and ff for 2 mV on RF_IN. A built-in junction diode driven alone shows the same excess, 0.083 pA against 0.0374 pA (``make junction-average``).
+     - medium
+     - The rectifier bench takes its conversion figures from the same cases at 10 kHz, which match the square law of the diode's own I-V curvature within 0.5 %, and prints the 433 MHz figures beside them without a row. The detector bench must use the same reference, or an open-circuit transient long enough to settle.
+     - Row ``square_law_check`` of ``signoff/leaves.toml``, with ``rf_excess`` printed at tt, ss and ff. The detector bench is not built.

@@ -40,18 +40,7 @@ proc stage::rails {width {untied {}}} {
     variable vdd
     variable well
 
-    # substrate tie under the ground rail
-    draw::paint psd 0    [low $vss]          $width          [high $vss]
-    draw::cuts  psc 0.17 [+ [low $vss] 0.07] [- $width 0.17] [- [high $vss] 0.07]
-    draw::paint m1  0    [low $vss]          $width          [high $vss]
-
-    # n-well and its tie under the supply rail
-    draw::paint nwell 0 [low $well] $width [high $well]
-    foreach {left right} [concat 0.24 {*}$untied [- $width 0.24]] {
-        draw::paint nsd $left          [low $vdd]          $right          [high $vdd]
-        draw::cuts  nsc [+ $left 0.07] [+ [low $vdd] 0.07] [- $right 0.07] [- [high $vdd] 0.07]
-    }
-    draw::paint m1 0 [low $vdd] $width [high $vdd]
+    draw::rails $width $vss $vdd $well $untied
 
     # bias rails, each below a ground shield
     draw::paint m2 0 [low $vb1]    $width [high $vb1]

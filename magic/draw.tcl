@@ -75,6 +75,26 @@ proc draw::cuts {type x1 y1 x2 y2 {along auto}} {
     }
 }
 
+# Supply rails: ground on a substrate tie along vss, supply on a well tie
+# along vdd, and the n-well over the span well, each {bottom top}. The well
+# tie may leave out spans {left right} where a gate is contacted through it.
+proc draw::rails {width vss vdd well {untied {}}} {
+    lassign $vss vss_low vss_high
+    lassign $vdd vdd_low vdd_high
+    lassign $well well_low well_high
+
+    paint psd 0 $vss_low $width $vss_high
+    cuts  psc 0.17 [expr {$vss_low + 0.07}] [expr {$width - 0.17}] [expr {$vss_high - 0.07}]
+    paint m1  0 $vss_low $width $vss_high
+
+    paint nwell 0 $well_low $width $well_high
+    foreach {left right} [concat 0.24 {*}$untied [expr {$width - 0.24}]] {
+        paint nsd $left $vdd_low $right $vdd_high
+        cuts  nsc [expr {$left + 0.07}] [expr {$vdd_low + 0.07}] [expr {$right - 0.07}] [expr {$vdd_high - 0.07}]
+    }
+    paint m1 0 $vdd_low $width $vdd_high
+}
+
 # Labels and ports
 proc draw::label {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2

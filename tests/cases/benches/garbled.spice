@@ -1,0 +1,6 @@
+* Garbled stand-in: the subcircuit is never closed and a card is cut short
+.subckt cap_unit TOP BOT VSS
+C1  TOP BOT
+.subckt pd_flop D CK Q VDD VSS
+.subckt rectifier_stage IN OUT CB VSS
+D1  IN

@@ -1,0 +1,8 @@
+* Stand-in stage: ideal diode and linear capacitors, section time constant
+* 19.9 us, so five stages settle within 200 us
+.subckt rectifier_stage IN OUT CB VSS
+D1  IN  OUT  stand_in
+C1  OUT CB   30f
+C2  OUT VSS  10f
+.model stand_in d is=7.7985e-11 n=1.5
+.ends rectifier_stage

@@ -36,7 +36,7 @@ The build needs the tools below. All of them except the Python packages are part
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` |
 | Tcl, GNU Make, rsync, patch | painters and the build |
 | Python 3 with pytest | post scripts of the benches and their tests |
-| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `switch-leakage`) |
+| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`) |
 
 ## 4 Repository
 
