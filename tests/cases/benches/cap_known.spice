@@ -1,3 +1,7 @@
+* ============================================================================
+* cap_known.spice  Stand-in unit capacitor with known plates
+* ============================================================================
+
 * Stand-in unit with three known, unequal capacitances
 .subckt cap_unit TOP BOT VSS
 C1  TOP BOT  50f

@@ -1,3 +1,7 @@
+* ============================================================================
+* garbled.spice  Garbled stand-in cells for the bench tests
+* ============================================================================
+
 * Garbled stand-in: the subcircuit is never closed and a card is cut short
 .subckt cap_unit TOP BOT VSS
 C1  TOP BOT

@@ -1,5 +1,9 @@
-* Stand-in flop with a blunt decision, undecided within about 50 ns of
-* its offset: otherwise as pd_sharp.spice
+* ============================================================================
+* pd_blunt.spice  Stand-in flop with a blunt decision
+* ============================================================================
+
+* Stand-in flop with a blunt decision, which leaves steps of 10 ns and
+* less from its offset undecided; otherwise as pd_sharp.spice
 .subckt pd_flop D CK Q VDD VSS
 TD    D    VSS  DL   VSS  z0=1k td=500n
 RD    DL   VSS  1k

@@ -1,3 +1,7 @@
+* ============================================================================
+* pd_sharp.spice  Stand-in flop with a known offset
+* ============================================================================
+
 * Stand-in flop: D seen 500 ns late, sampled on the rising clock by two
 * ideal track-and-hold stages, Q rising in 1 us and falling in 10 us
 .subckt pd_flop D CK Q VDD VSS

@@ -1,3 +1,7 @@
+* ============================================================================
+* pd_sharp_slow_rise.spice  Stand-in flop whose output rises slowly
+* ============================================================================
+
 * Stand-in flop: D seen 500 ns late, sampled on the rising clock by two
 * ideal track-and-hold stages, Q rising in 10 us and falling in 1 us
 .subckt pd_flop D CK Q VDD VSS

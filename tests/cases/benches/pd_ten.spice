@@ -1,4 +1,8 @@
-* Stand-in flop that decides 10 ns either side of its offset but not 3 ns:
+* ============================================================================
+* pd_ten.spice  Stand-in flop resolved at ten nanoseconds
+* ============================================================================
+
+* Stand-in flop that decides 10 ns either side of its offset but not 3 ns;
 * otherwise as pd_sharp.spice
 .subckt pd_flop D CK Q VDD VSS
 TD    D    VSS  DL   VSS  z0=1k td=500n

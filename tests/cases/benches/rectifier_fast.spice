@@ -1,3 +1,7 @@
+* ============================================================================
+* rectifier_fast.spice  Stand-in stage just inside five stages
+* ============================================================================
+
 * Stand-in stage: ideal diode and linear capacitors, section time constant
 * 19.9 us, so five stages settle within 200 us
 .subckt rectifier_stage IN OUT CB VSS

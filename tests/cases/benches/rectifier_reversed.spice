@@ -1,3 +1,7 @@
+* ============================================================================
+* rectifier_reversed.spice  Stand-in stage with its diode reversed
+* ============================================================================
+
 * Stand-in stage with its diode turned round, so OUT falls under RF
 .subckt rectifier_stage IN OUT CB VSS
 D1  OUT IN   stand_in

@@ -1,3 +1,7 @@
+* ============================================================================
+* rectifier_slow.spice  Stand-in stage just outside five stages
+* ============================================================================
+
 * Stand-in stage: ideal diode and linear capacitors, section time constant
 * 20.1 us, so five stages miss 200 us
 .subckt rectifier_stage IN OUT CB VSS
