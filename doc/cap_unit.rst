@@ -40,4 +40,4 @@ top plate to shield over the unit          0.0146   0.0133   0.0162
 bottom plate to shield over the unit       0.0239   0.0218   0.0265
 =========================================  =======  =======  =======  =====
 
-The extracted top-to-bottom value exceeds the MiM model by 0.40 fF of plate fringe that Magic extracts beside the device. The kit's passive corners move the MiM by 10 % either way, which the ss and ff columns show. The wiring parasitics do not follow the passive corners in this extraction.
+The extracted top-to-bottom value exceeds the MiM model by 0.40 fF of plate fringe, which Magic extracts beside the device in the netlist of the same sign-off run. The kit's passive corners move the MiM by 10 % either way, which the ss and ff columns show. The wiring parasitics do not follow the passive corners in this extraction.
