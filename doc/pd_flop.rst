@@ -61,7 +61,7 @@ current              0.114    0.148    0.317    0.024    0.030    0.057    0.907
 leakage              0.085    0.090    0.101    0.007    0.007    0.008    0.752    0.794    0.879    nA
 ===================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =====
 
-Every decision at 10 ns and more is correct at every corner and supply, and the slowest one settles within 30 us against the 250 us of half a period. The offset is negative: D must lead by the delay of the clock's second inverter and the master's setup. At ss and 0.35 V it is 1.65 us, about 13 % of one slow edge of a line there, and it adds to the offset of the two paths that the offset VCDL covers. The hysteresis is within the bisection's step and the solver's scatter. Above the leakage the current is the crowbar current of the input inverters during the slow ramps.
+Every decision at 10 ns and more is correct at every corner and supply, and the slowest one settles within 30 us against the 250 us of half a period. The offset is negative: D must lead by the delay of the clock's second inverter and the master's setup. At ss and 0.35 V it is 1.65 us, about 14 % of one slow edge of a line there (11.4 us, from ``edge_share`` and the line delay of the stage bench in the same run), and it adds to the offset of the two paths that the offset VCDL covers. The hysteresis is within the bisection's step and the solver's scatter. Above the leakage the current is the crowbar current of the input inverters during the slow ramps.
 
 4 Simulation
 ============
