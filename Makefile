@@ -4,17 +4,22 @@
 
 export PDK := ihp-sg13g2
 
+# Python that runs the kit's KLayout LVS deck
+export PYTHON_EXE ?= $(shell command -v python3)
+
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
 endif
 
 MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
-LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage
-MAGS   := $(LEAVES:%=build/mag/%.mag) build/mag/abutment_row.mag
+LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage guard_ring_p \
+          guard_ring_n
+CELLS  := $(LEAVES) guard_ring_p_wide guard_ring_n_wide abutment_row
+MAGS   := $(CELLS:%=build/mag/%.mag)
 
 # ----------------------------------------------------------------- targets ---
-.PHONY: all layouts signoff test own-tests stage-tolerance stage-cpu switch-leakage rectifier-choice \
-        junction-average pd-tolerance clean
+.PHONY: all layouts signoff test own-tests checks stage-tolerance stage-cpu switch-leakage rectifier-choice \
+        junction-average pd-tolerance ring-leakage clean
 
 all: layouts signoff
 
@@ -33,16 +38,60 @@ build/mag/%.mag: leaves/%.tcl magic/draw.tcl magic/project.magicrc
 # The dummy's painter draws its devices with the pair's procedures
 build/mag/dstage_dummy.mag: leaves/dstage_pair.tcl
 
+# Each ring painter writes its leaf at two sizes
+build/mag/guard_ring_p.mag build/mag/guard_ring_p_wide.mag &: leaves/guard_ring_p.tcl leaves/guard_ring.tcl \
+        magic/draw.tcl magic/project.magicrc
+	$(call paint,guard_ring_p)
+
+build/mag/guard_ring_n.mag build/mag/guard_ring_n_wide.mag &: leaves/guard_ring_n.tcl leaves/guard_ring.tcl \
+        magic/draw.tcl magic/project.magicrc
+	$(call paint,guard_ring_n)
+
 build/mag/abutment_row.mag: tests/cases/abutment_row.tcl build/mag/dstage_pair.mag build/mag/dstage_dummy.mag
 	$(call paint,abutment_row)
 
 signoff: layouts
 	signoff run signoff/leaves.toml
 
-own-tests:
+own-tests: layouts
 	python3 -m pytest -q tests
 
-test: layouts own-tests signoff
+test: layouts own-tests checks signoff
+
+# ------------------------------------------------------------- own checks ---
+# The kit's KLayout LVS deck and the guard-ring and shield check, on the GDS
+# that Magic writes from each built layout. A failure that a row of
+# signoff/pending covers is printed as open, and a pass under such a row
+# fails until the row is removed.
+.PRECIOUS: build/gds/%.gds
+build/gds/%.gds: build/mag/%.mag magic/gds.tcl
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) magic/gds.tcl </dev/null >build/log/$*.gds.log 2>&1 || { cat build/log/$*.gds.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+NETLIST_guard_ring_p_wide := leaves/guard_ring_p.spice
+NETLIST_guard_ring_n_wide := leaves/guard_ring_n.spice
+NETLIST_abutment_row      := tests/cases/abutment_row.spice
+netlist = $(or $(NETLIST_$(1)),leaves/$(1).spice)
+
+# judge CHECK,COMMAND: the command's result for the cell against the list
+define judge
+	@mkdir -p $(@D)
+	@$(2); python3 checks/pending.py --result $$? checks:$(1):$*
+	@touch $@
+endef
+
+.SECONDEXPANSION:
+build/klayout_lvs/%.ok: build/gds/%.gds checks/klayout_lvs.py checks/pending.py signoff/pending $$(call netlist,$$*)
+	$(call judge,klayout_lvs,python3 checks/klayout_lvs.py --cell $* --layout $< \
+	    --netlist $(call netlist,$*) --run-dir build/klayout_lvs/$*)
+
+build/guard_rings/%.ok: build/gds/%.gds checks/guard_rings.py checks/guard_rings.list checks/pending.py signoff/pending
+	$(call judge,guard_rings,python3 checks/guard_rings.py --list checks/guard_rings.list --cell $* $<)
+
+# Every cell's result is printed before a failure stops the build
+checks: layouts
+	@$(MAKE) --no-print-directory -k -j4 $(CELLS:%=build/klayout_lvs/%.ok) $(CELLS:%=build/guard_rings/%.ok)
 
 # ------------------------------------------------------ studies outside CI ---
 # study NAME: a run folder under build/study with the kit's start-up file
@@ -118,6 +167,16 @@ junction-average:
 	$(call study,junction_average)
 	@cp benches/junction_average.sp build/study/junction_average/
 	@cd build/study/junction_average && ngspice -b junction_average.sp 2>&1 | grep 'Hz:'
+
+# Junction leakage of the isolated well of either NMOS ring, which no
+# extraction holds, from the kit's isolbox model
+ring-leakage:
+	$(call study,ring_leakage)
+	@for size in 14u/12u 40u/20u; do for temp in 27 85; do \
+	    sed -e "s|^.param width .*|.param width  = $${size%/*}|" -e "s|^.param height .*|.param height = $${size#*/}|" \
+	        -e "s|^.option gmin|.temp $$temp\n.option gmin|" benches/ring_leakage.sp >build/study/ring_leakage/probe.sp; \
+	    echo "$${size%/*} x $${size#*/}, $$temp C: $$(cd build/study/ring_leakage && ngspice -b probe.sp 2>&1 | grep '^supply')"; \
+	done; done
 
 clean:
 	rm -rf build

@@ -121,7 +121,8 @@ proc draw::begin {cell} {
     magic load $cell -silent
 }
 
-proc draw::finish {cell} {
+# Check and write the edit cell, and stay in Magic for the next cell
+proc draw::save {cell} {
     magic select top cell
     magic drc on
     magic drc check
@@ -133,5 +134,9 @@ proc draw::finish {cell} {
     }
     file mkdir build/mag
     magic save build/mag/$cell
+}
+
+proc draw::finish {cell} {
+    save $cell
     magic quit -noprompt
 }

@@ -1,0 +1,67 @@
+.. ===========================================================================
+.. layout_checks.rst  Own layout checks: KLayout LVS, guard rings, shields
+.. ===========================================================================
+
+=======================================
+Own Layout Checks
+=======================================
+
+1 Scope
+=======
+
+Two acceptance checks are not made by ``signoff``: the kit's KLayout LVS deck on every layout, and a check that finds every guard ring and shield. Both run from ``make checks``, which ``make test`` calls, on the GDS that Magic writes from each built ``.mag`` into ``build/gds/``. Every leaf, both wide rings and the abutment row are checked. A failure that a row of ``signoff/pending`` covers (key ``checks:CHECK:CELL``) is printed as open. A pass under such a row fails the build until the row is removed, and any other failure fails it at once.
+
+2 KLayout LVS
+=============
+
+``checks/klayout_lvs.py`` runs the kit's ``run_lvs.py`` in deep mode with the cell's netlist. The project's netlists call the kit devices as subcircuits (``XD ... sg13_lv_nmos``), which ngspice needs, but the deck's reader takes only elements. The runner therefore writes a CDL view next to the run, in which each call of a kit MOS becomes an M element and each ``cap_cmim`` a C element. Calls of the project's own cells stay subcircuit calls, and ``.include`` lines are read in place.
+
+The kit's extractor never reports a MOS whose four terminals share one net, so the view leaves such devices out as well and the runner prints their count. Sign-off's LVS drops shorted dummies in the same way. The result is read from the deck's database, and the comparison outcome in its log must agree with it. A run that does not start, a missing or unreadable database, or a disagreement is an error, never a pass.
+
+The results are given in the following table (``make checks``).
+
+=====================  ==========  ===================  ===========  =================
+cell                   result      devices, instances   nets         shorted, left out
+=====================  ==========  ===================  ===========  =================
+``dstage_pair``        match       10                   12           0
+``dstage_dummy``       match       2                    2            3
+``vcdl_branch``        match       5                    7            0
+``pd_flop``            match       26                   18           0
+``cap_unit``           match       1                    2            0
+``rectifier_stage``    match       2                    4            0
+``abutment_row``       match       4                    10           3 (in the dummy)
+``guard_ring_p``       open        0                    none         0
+``guard_ring_n``       open        0                    none         0
+=====================  ==========  ===================  ===========  =================
+
+The rings and their wide sizes stand open. The deck purges a circuit that holds no device before the comparison, so a ring never reaches it.
+
+Note that the deck compares only nets that reach a device. A port whose net holds no device in the schematic is not compared (the shield of ``cap_unit``, and VB1, VB2 and VDD of ``dstage_dummy``). Those nets are covered by sign-off's LVS, and the shield also by the guard-ring and shield check.
+
+3 Guard Rings and Shields
+=========================
+
+``checks/guard_rings.py`` flattens the layout and extracts taps, contacts, the metal stack and the labels with KLayout's netlist extractor. An n-tap is n+ Activ in NWell and a p-tap is p+ Activ outside NWell, in both cases away from GatPoly. A guard ring is a merged tap polygon that encloses a hole. It is tied when its net carries a label, and the label counts only for the piece of metal under its origin. A p-tap ring is isolated when it lies in a hole of an NWell ring, the hole lies wholly on one nBuLay polygon and the NWell overlaps that nBuLay. A shield is the metal nearest below a MIM, from Metal4 down to Metal1, that covers the MIM's whole footprint and carries a ground label (VSS, GND, ground or sub!).
+
+Each ring and shield is printed with its net, its tie and its box in um. The expected items per cell are listed in ``checks/guard_rings.list`` by kind, net and count. The check fails when an expected item is missing, open, tied to another net or found a different number of times. A cell that is not listed is reported and expects nothing.
+
+The items found on the leaves are given in the following table (``make checks``).
+
+=====================  ====================  =====  =======================================
+cell                   kind                  net    box (um)
+=====================  ====================  =====  =======================================
+``guard_ring_p``       ntap_ring             VDD    0.24 0.24 9.76 7.76
+``guard_ring_n``       ntap_ring             VDD    0.24 0.24 13.76 11.76
+``guard_ring_n``       ptap_ring_isolated    VSS    1.44 1.44 12.56 10.56
+``cap_unit``           shield, Metal1        VSS    0.00 0.00 7.80 7.80
+``rectifier_stage``    unshielded MIM        none   3.79 0.90 7.89 5.00
+=====================  ====================  =====  =======================================
+
+The wide rings give the same items on their larger boxes. The rectifier stage's coupling capacitor has no shield by design, and the stage is not listed. The boxes agree with the offsets that the ring painter draws, which a test holds.
+
+The check has the following known blind spots:
+
+- A solid tap with a pinhole would count as a ring.
+- A label whose origin lies off its metal is ignored, which can only turn a pass into a fail.
+- Labels on TopMetal2 and shields stitched from two metals are not read.
+- Isolation is judged from the drawn layers alone. The width of the NWell over the nBuLay and the tie of the NWell ring are left to DRC and to the expected VDD ring.

@@ -1,0 +1,5 @@
+* ============================================================================
+* loop_a.spice  Netlist that includes a netlist that includes it
+* ============================================================================
+
+.include loop_b.spice

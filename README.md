@@ -4,7 +4,7 @@ Embrell is a library of hand-drawn Magic layout primitives for the IHP SG13G2 pr
 
 ## 1 Usage
 
-Two commands set up and run everything on a fresh machine of the project's kind. The first builds every layout and netlist from source and runs sign-off, the second runs the own tests and every sign-off run.
+Two commands set up and run everything on a fresh machine of the project's kind. The first builds every layout and netlist from source and runs sign-off, the second runs the own tests, the own layout checks and every sign-off run.
 
     make
     make test
@@ -32,10 +32,10 @@ The build needs the tools below. All of them except the Python packages are part
 | Magic 8.3 | painting the leaves, GDS output, extraction inside sign-off |
 | Netgen | LVS inside sign-off |
 | ngspice 45 | benches, with the kit's `.spiceinit` and `cornerMOSlv.lib` |
-| KLayout | the kit's DRC deck inside sign-off |
+| KLayout | the kit's DRC deck inside sign-off, and the kit's LVS deck (`run_lvs.py`, deep mode) in the own checks |
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` |
 | Tcl, GNU Make, rsync, patch | painters and the build |
-| Python 3 with pytest | post scripts of the benches and their tests |
+| Python 3 with pytest and klayout | post scripts of the benches, the own layout checks and their tests; `PYTHON_EXE` names the Python that runs the kit's LVS deck, python3 where it is not set |
 | GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`) |
 
 ## 4 Repository
@@ -45,6 +45,7 @@ The build needs the tools below. All of them except the Python packages are part
 | `magic/` | project magicrc and the drawing procedures shared by every painter |
 | `leaves/` | one painter and one SPICE netlist per leaf |
 | `benches/` | ngspice decks, the kit's `.spiceinit` and the post scripts |
+| `checks/` | own layout checks: the kit's KLayout LVS deck on every cell, and the guard-ring and shield check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, with inputs in `tests/cases/` |
 | `doc/` | the design review table and design notes |
