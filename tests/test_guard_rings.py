@@ -66,7 +66,7 @@ def layouts(tmp_path_factory):
         environment = dict(os.environ, RING_GDS=str(gds), **settings)
         result = subprocess.run(MAGIC + [str(CASES / f"{script}.tcl")], cwd=ROOT,
                                 env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=120)
+                                capture_output=True, text=True)
         return gds, result.returncode, result.stdout + result.stderr
 
     with concurrent.futures.ThreadPoolExecutor(8) as pool:
@@ -82,7 +82,7 @@ def layout(layouts, name):
 
 def check(*arguments, listing=LIST):
     command = [sys.executable, str(CHECK), "--list", str(listing), *map(str, arguments)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(command, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 

@@ -75,6 +75,18 @@ proc rings::double {gap} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Load a leaf, place a copy 2 um to its right and return the left edge of
+# the one that RING_ORDER picks (the first choice picks the original),
+# followed by the leaf's bounding box
+proc rings::pair {cell choices} {
+    set order [setting RING_ORDER $choices]
+    lassign [open $cell] x1 y1 x2 y2
+    set gap 2.0
+    double $gap
+    set left [expr {$order eq [lindex $choices 0] ? $x1 : $x2 + $gap}]
+    return [list $left $x1 $y1 $x2 $y2]
+}
+
 # Write the edit cell to the GDS file named by RING_GDS and leave Magic
 # without saving, so that build/mag keeps the leaf as painted.
 proc rings::write {} {

@@ -36,7 +36,7 @@ The build needs the tools below. All of them except the Python packages are part
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` |
 | Tcl, GNU Make, rsync, patch | painters and the build |
 | Python 3 with pytest and klayout | post scripts of the benches, the own layout checks and their tests; `PYTHON_EXE` names the Python that runs the kit's LVS deck, python3 where it is not set |
-| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`) |
+| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`, `ring-leakage`) |
 
 ## 4 Repository
 
