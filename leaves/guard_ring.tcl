@@ -19,11 +19,10 @@ namespace eval ring {
     variable p_well  {0.00 0.78}
     variable p_ntap  {0.24 0.54}
 
-    # P-tap ring in nBuLay: the nBuLay edge 0.20 um inside the n-well's
-    # outer edge and 0.04 um outside the n+ tap, so that the tap lies on the
-    # nBuLay; n-well and nBuLay overlap by 0.85 um (nmosi.d, 0.62). The
-    # p+ tap keeps 0.39 um from the n-well (nmosi.c) and 1.24 um from the
-    # nBuLay edge (nmosi.b). This n-well band is under 3 um wide too.
+    # The nBuLay edge lies 0.04 um outside the n+ tap, so that the tap sits
+    # on the nBuLay and the n-well overlaps it by 0.85 um (nmosi.d, 0.62).
+    # The p+ tap keeps 0.39 um from the n-well (nmosi.c) and 1.24 um from
+    # the nBuLay edge (nmosi.b). This n-well band is under 3 um wide too.
     variable n_well  {0.00 1.05}
     variable n_ntap  {0.24 0.54}
     variable n_bulay 0.20
