@@ -36,7 +36,7 @@ cell                   result      devices, instances   nets         shorted, le
 
 The rings and their wide sizes stand open. The deck purges a circuit that holds no device before the comparison, so a ring never reaches it.
 
-Note that the deck compares only nets that reach a device. A port whose net holds no device in the schematic is not compared (the shield of ``cap_unit``, and VB1, VB2 and VDD of ``dstage_dummy``). Those nets are covered by sign-off's LVS, and the shield also by the guard-ring and shield check.
+Note that the deck compares only nets that reach a device. A port whose net holds no device in the schematic is not compared (the shield of ``cap_unit``, and VB1, VB2 and VDD of ``dstage_dummy``). Whether sign-off's LVS compares them was not probed. The shield is covered by the guard-ring and shield check.
 
 3 Guard Rings and Shields
 =========================
