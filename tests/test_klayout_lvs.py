@@ -78,10 +78,9 @@ def rectifier_gds(tmp_path_factory):
     if not mag.is_file():
         pytest.fail("build/mag/rectifier_stage.mag is missing: run make layouts")
     folder = tmp_path_factory.mktemp("gds")
-    script = folder / "write.tcl"
-    script.write_text(f"load {mag}\ngds write {folder}/rectifier_stage.gds\nquit -noprompt\n")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", "magic/project.magicrc", str(script)],
-                   cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, check=True)
+    environment = dict(os.environ, CELL="rectifier_stage", GDS_DIR=str(folder))
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", "magic/project.magicrc", "magic/gds.tcl"],
+                   cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, check=True)
     return folder / "rectifier_stage.gds"
 
 
