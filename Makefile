@@ -13,17 +13,25 @@ endif
 
 MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
 LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage guard_ring_p \
-          guard_ring_n
+          guard_ring_n dstage_single dstage_offset
 CELLS  := $(LEAVES) guard_ring_p_wide guard_ring_n_wide abutment_row
-MAGS   := $(CELLS:%=build/mag/%.mag)
+TILES  := vcdl_5 vcdl_10 vcdl_pair_5 vcdl_pair_10
+MAGS   := $(CELLS:%=build/mag/%.mag) $(TILES:%=build/mag/%.mag)
 
 # ----------------------------------------------------------------- targets ---
-.PHONY: all layouts signoff test own-tests checks stage-tolerance stage-cpu switch-leakage rectifier-choice \
+.PHONY: all layouts signoff test own-tests checks stage-tolerance stage-cpu tile-solver switch-leakage rectifier-choice \
         junction-average pd-tolerance ring-leakage clean
 
 all: layouts signoff
 
-layouts: $(MAGS)
+# The kit's start-up file beside the standalone decks, taken from the kit at
+# build time and never committed
+SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+
+benches/.spiceinit: $(SPICEINIT)
+	cp $< $@
+
+layouts: $(MAGS) benches/.spiceinit
 
 # paint CELL: run the first prerequisite in Magic, which writes build/mag/CELL.mag
 define paint
@@ -38,6 +46,12 @@ build/mag/%.mag: leaves/%.tcl magic/draw.tcl magic/project.magicrc
 # The dummy's painter draws its devices with the pair's procedures
 build/mag/dstage_dummy.mag: leaves/dstage_pair.tcl
 
+# The single-stage painter writes the plain stage and the offset stage, and
+# draws both with the pair's procedures
+build/mag/dstage_single.mag build/mag/dstage_offset.mag &: leaves/dstage_single.tcl leaves/dstage_pair.tcl \
+        magic/draw.tcl magic/project.magicrc
+	$(call paint,dstage_single)
+
 # Each ring painter writes its leaf at two sizes
 build/mag/guard_ring_p.mag build/mag/guard_ring_p_wide.mag &: leaves/guard_ring_p.tcl leaves/guard_ring.tcl \
         magic/draw.tcl magic/project.magicrc
@@ -50,8 +64,28 @@ build/mag/guard_ring_n.mag build/mag/guard_ring_n_wide.mag &: leaves/guard_ring_
 build/mag/abutment_row.mag: tests/cases/abutment_row.tcl build/mag/dstage_pair.mag build/mag/dstage_dummy.mag
 	$(call paint,abutment_row)
 
+# ------------------------------------------------------------------ tiles ---
+# tile CELL,TILER,PARAMETERS: the tiler writes the layout and the netlist
+define tile
+build/mag/$(1).mag build/tiles/$(1).spice &: tilers/$(2).tcl tilers/vcdl.tcl leaves/dstage_pair.tcl \
+        magic/draw.tcl magic/project.magicrc $$(LEAVES:%=build/mag/%.mag)
+	@mkdir -p build/log
+	TILE=$(1) TILE_ARGS="$(3)" $$(MAGIC) tilers/$(2).tcl </dev/null >build/log/$(1).magic.log 2>&1 \
+	    || { cat build/log/$(1).magic.log; exit 1; }
+	@test -s build/mag/$(1).mag && test -s build/tiles/$(1).spice \
+	    || { echo "no layout or netlist written for $(1)"; cat build/log/$(1).magic.log; exit 1; }
+endef
+
+# the core's stage count and one twice as long; pairs with their offset
+# stages in proportion
+$(eval $(call tile,vcdl_5,vcdl,5))
+$(eval $(call tile,vcdl_10,vcdl,10))
+$(eval $(call tile,vcdl_pair_5,vcdl_pair,5 1))
+$(eval $(call tile,vcdl_pair_10,vcdl_pair,10 2))
+
 signoff: layouts
 	signoff run signoff/leaves.toml
+	signoff run signoff/tiles.toml
 
 own-tests: layouts
 	python3 -m pytest -q tests
@@ -72,7 +106,7 @@ build/gds/%.gds: build/mag/%.mag magic/gds.tcl
 NETLIST_guard_ring_p_wide := leaves/guard_ring_p.spice
 NETLIST_guard_ring_n_wide := leaves/guard_ring_n.spice
 NETLIST_abutment_row      := tests/cases/abutment_row.spice
-netlist = $(or $(NETLIST_$(1)),leaves/$(1).spice)
+netlist = $(or $(NETLIST_$(1)),$(if $(filter $(1),$(TILES)),build/tiles/$(1).spice,leaves/$(1).spice))
 
 # judge CHECK,COMMAND: the command's result for the cell against the list
 define judge
@@ -91,13 +125,14 @@ build/guard_rings/%.ok: build/gds/%.gds checks/guard_rings.py checks/guard_rings
 
 # Every cell's result is printed before a failure stops the build
 checks: layouts
-	@$(MAKE) --no-print-directory -k -j4 $(CELLS:%=build/klayout_lvs/%.ok) $(CELLS:%=build/guard_rings/%.ok)
+	@$(MAKE) --no-print-directory -k -j4 $(CELLS:%=build/klayout_lvs/%.ok) $(TILES:%=build/klayout_lvs/%.ok) \
+	    $(CELLS:%=build/guard_rings/%.ok)
 
 # ------------------------------------------------------ studies outside CI ---
 # study NAME: a run folder under build/study with the kit's start-up file
 define study
 	@mkdir -p build/study/$(1)
-	@cp benches/.spiceinit build/study/$(1)/
+	@cp $(SPICEINIT) build/study/$(1)/
 endef
 
 # sweep NAME,BENCH,CASES,EDIT,FIGURES: the bench at tt once for each case
@@ -119,7 +154,7 @@ TOLERANCES := "reltol=1e-4 trtol=1/20u" "reltol=1e-4 trtol=1/10u" "reltol=1e-4 t
               "reltol=1e-5/0.1u" "reltol=1e-3/20u" "reltol=1e-3/2u"
 
 stage-tolerance:
-	$(call sweep,stage_tolerance,stage,$(TOLERANCES),s|tran 20u|tran $$step|,delay_a_us|gain_pct_per_mv)
+	$(call sweep,stage_tolerance,stage,$(TOLERANCES),s|tran 1u|tran $$step|,delay_a_us|gain_pct_per_mv)
 
 # CPU figure of the stage bench against the process's user time, less a run
 # of the same deck with its transients taken out
@@ -133,6 +168,56 @@ stage-cpu:
 	@echo "transient time, rusage: $$(grep 'Transient analysis time' build/study/stage_cpu/full.log | tail -1 | sed 's/.*= *//') s"
 	@echo "user time, full less static: $$(echo "$$(tail -1 build/study/stage_cpu/full.time) - $$(tail -1 build/study/stage_cpu/static.time)" | bc) s"
 	@python3 benches/cpu_per_clock.py build/study/stage_cpu/full.log
+
+# The tile bench on the extracted pair for each solver setting
+# "options/step", against the converged run first in the list, at tt and at
+# ss and 0.35 V, where the edges are slowest. signoff sim writes the
+# extracted run deck of each point, and exits 1 where a row misses there,
+# which the study does not judge; each case edits a copy of the deck. Every
+# case runs STUDY_REPEATS times, STUDY_JOBS at a time, one by default,
+# because the CPU time of one deck scatters by some 15 % between runs here.
+TILE_SOLVER := "reltol=1e-5/0.1u" \
+               "reltol=1e-3/20u" "reltol=1e-4 trtol=1/20u" "reltol=1e-3 trtol=1 chgtol=1e-16/20u" \
+               "reltol=1e-4 trtol=1 method=gear/20u" "reltol=1e-4 trtol=1 klu/20u" "reltol=2e-4 trtol=1 klu/20u" \
+               "reltol=1e-3 trtol=1 chgtol=1e-15 klu/20u" "reltol=1e-5 trtol=1 klu/20u" \
+               "reltol=1e-4 trtol=1 klu/2u" "reltol=1e-4 trtol=1 klu/1u" "reltol=2e-4 trtol=1 klu/1u" \
+               "reltol=1e-3 trtol=1 chgtol=1e-16 klu/1u" "reltol=1e-4 trtol=1 klu/0.5u"
+TILE_POINTS   := tt ss_vdd_0.35
+TILE_FIGURES  := delay_1_us|delay_2_us|gain_1_pct_per_mv|gain_2_pct_per_mv|vcal_balance_mv|search_steps
+STUDY_JOBS    ?= 1
+STUDY_REPEATS ?= 2
+
+tile-solver: layouts
+	$(call study,tile_solver)
+	@index=0; for case in $(TILE_SOLVER); do index=$$((index + 1)); echo "$$index $$case"; done \
+	    >build/study/tile_solver/cases
+	@for point in $(TILE_POINTS); do \
+	    corner=$${point%%_*}; supply=$$(echo $$point | sed -n 's/.*_vdd_//p'); \
+	    signoff sim signoff/tiles.toml tile --corner $$corner $${supply:+--at vdd=$$supply} --samples 0 \
+	        >build/study/tile_solver/$$point.log 2>&1; \
+	    test -s build/signoff/tiles.sim.tile/spec/tile/$$point/run.sp \
+	        || { cat build/study/tile_solver/$$point.log; exit 1; }; \
+	    mkdir -p build/study/tile_solver/$$point; \
+	    cp $(SPICEINIT) build/signoff/tiles.sim.tile/spec/tile/$$point/run.sp \
+	        build/signoff/tiles.sim.tile/spec/tile/$$point/cells.spice build/study/tile_solver/$$point/; \
+	done
+	@for point in $(TILE_POINTS); do while read -r index case; do \
+	    options=$${case%/*}; step=$${case#*/}; \
+	    sed -e "s|^\.option reltol.*|.option $$options|" -e "s|^set tstep = .*|set tstep = $$step|" \
+	        build/study/tile_solver/$$point/run.sp >build/study/tile_solver/$$point/case$$index.sp; \
+	    for repeat in $$(seq $(STUDY_REPEATS)); do echo "$$point $$index $$repeat"; done; \
+	done <build/study/tile_solver/cases; done | \
+	    xargs -P $(STUDY_JOBS) -L 1 sh -c 'cd build/study/tile_solver/$$0 && ngspice -b case$$1.sp >case$$1_$$2.log 2>&1 || true'
+	@for point in $(TILE_POINTS); do \
+	    echo "---- $$point"; \
+	    while read -r index case; do \
+	        printf '%-44s %s cpu_s_per_clock =%s\n' "$$case" \
+	            "$$(grep -E '^($(TILE_FIGURES)) = ' build/study/tile_solver/$$point/case$${index}_1.log | tr '\n' ' ')" \
+	            "$$(for repeat in $$(seq $(STUDY_REPEATS)); do \
+	                python3 benches/cpu_per_clock.py build/study/tile_solver/$$point/case$${index}_$$repeat.log 2>&1 \
+	                | sed 's/.*= */ /'; done | tr -d '\n')"; \
+	    done <build/study/tile_solver/cases; \
+	done
 
 # Off-switch leakage of the integrator, at two corners and two temperatures
 switch-leakage:

@@ -6,7 +6,12 @@
 
 * The default chgtol and trtol let the solver step over a whole slow edge
 * (femtocoulomb node charges), which scatters the delay by several percent.
-.option reltol=1e-4 trtol=1
+* Without a step cap the slow edges at ss and 0.35 V still come out up to
+* 3 % off, and the gain up to 99 %, at any reltol. The output step of 1 us,
+* which ngspice also takes as the largest time step, and these tolerances
+* are the cheapest within 0.5 % of a converged delay and 3 % of its gain at
+* tt and at ss and 0.35 V (make tile-solver).
+.option reltol=1e-4 trtol=1 klu
 
 .param vdd   = 0.4
 .param vtune = 0
@@ -47,7 +52,7 @@ print branch_pct_per_mv ibranch_na
 set branch = $&branch_pct_per_mv
 
 * nominal tuning, two clocks
-tran 20u 1m
+tran 1u 1m
 rusage trantime
 echo stage_clocks = 2
 meas tran t_launch when v(a0)=0.2 rise=2
@@ -77,7 +82,7 @@ set delay_b = $&delay_b_us
 * both lines 3 mV up, two clocks
 alter vt1 dc = 3m
 alter vt2 dc = 3m
-tran 20u 1m
+tran 1u 1m
 rusage trantime
 echo stage_clocks = 2
 meas tran t_launch_up when v(a0)=0.2 rise=2

@@ -54,7 +54,7 @@ The plan was reviewed before any design work. Each finding below is given with i
      - At 0.56 CPU-seconds a clock for one 20-stage line, twelve loop runs need 2.8 CPU-hours.
      - high
      - Few slow stages, a minimal digital part, no timestep cap, and a budget of 1 CPU-second a clock and 450 clocks a run.
-     - ``cpu_s_per_clock`` of the stage bench, printed at every corner. On the extracted leaves (``signoff run signoff/leaves.toml``) it gives 1.0 to 1.5 CPU-seconds a clock for two lines of six pairs at the tolerances of D1, which already reaches or exceeds the loop bench's budget of 1 CPU-second a clock for the whole RC-extracted core before the phase detector, the offset line and the loop logic are added. The budget of section 4.4 of the plan will not hold at these tolerances. The loop bench and a timed CI run on 2 cores are not built.
+     - ``cpu_s_per_clock`` of the stage and tile benches, printed at every corner and supply. At the settings of D1 the extracted VCDL pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt, run alone (``make tile-solver``), more than the 1.5 s that section 4.4 of the plan now gives the whole core. The step cap that ss and 0.35 V needs runs against this fix's rule of no timestep cap. The loop bench and a timed CI run on 2 cores are not built.
    * - R8
      - A sample with no balance point voids the mc run instead of counting a miss.
      - medium
@@ -81,7 +81,47 @@ The second review read the plan and the specification. Each case was worked with
      - Every path from V_CAL to a rail, reset included, passes two series switches whose middle node is held near V_CAL between shares, so the inner switch sees almost no voltage. Switch lengths are chosen from the leakage probe, and each switch gets a leakage budget before the loop is drawn. The rule stands in the ``unbuilt:block/socl`` row of ``signoff/pending``.
      - ``benches/switch_leakage.sp`` at tt and ff, 27 C and 85 C (``make switch-leakage``, outside CI). The integrator hold bench is not built.
 
-3 Findings During Design
+3 Findings of the Plan's Second Review
+======================================
+
+The plan's budgets were reviewed again once the extracted leaves had been measured. Each finding below is given as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - A rule that CO first falls within 6 periods sized the coarse step at 2.45 mV, so V_CAL(11) was 26.9 mV while a widened VCDL2 starving NMOS moved the balance at tt only to 17.1 mV. Every sample stayed in range and the faulted loop still locked.
+     - high
+     - The rule is withdrawn. The coarse step is sized from the window of the calibration-range inequality (V_CAL(11) just above the highest balance point plus 2.5 sigma_b), and lock may take up to 11 periods.
+     - The tile bench gives the balance points at all nine corner and supply points and sigma_b at tt (``signoff/tiles.toml``, rows ``balance_floor``, ``balance_floor_supply`` and ``balance_spread``). @@R9@@ The sizing test of the inequality and both widened-NMOS fault entries are not built.
+   * - R10
+     - At tt a lock took 160 clocks, halving the coarse step to the fine step 128 and a bisection of the step 160 more, about 480 clocks in all and 700 with an 11-period lock, against 300.
+     - high
+     - A loop run stops at the first fall of CO or after period 12, settles for at most two periods after the fine step, and takes the step from two held V_ED points of 64 clocks and a probit fit. The fit is checked once against a full bisection outside CI.
+     - The loop bench with its clock count a run, and the bisection cross-check: not built.
+   * - R11
+     - The CI table left out the fault runs and assumed a cost per clock that the extracted lines alone already reach, so the whole CI came to about 430 CPU-minutes.
+     - high
+     - A budget of 1.5 CPU-seconds a clock for the core and 550 clocks a run, the fault runs in the table, an mc bench that judges each sample at the two window edges only, and the cost of the lines and of the logic measured before the core is assembled.
+     - ``cpu_s_per_clock`` of the tile bench at every corner and supply, with the stretch row ``pair_cost`` (``signoff/tiles.toml``), and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the 1.5 s budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
+   * - R12
+     - The hold-leakage rule covered one counting period at ff. The step measurement holds V_CAL for several periods, the tuned gate of the VCDL2 branch gives 0.66 pA at tt and 2.2 pA at ff into C_H, and at ss and 0.35 V a counting period lasts about 162 ms.
+     - high
+     - The drift budget covers the longest hold in clocks at ff and 85 C and at ss and 0.35 V, the tuned gate area and K are sized from it, and C_s is precharged by a short pulse.
+     - The integrator hold bench at the step-measurement length: not built.
+   * - R13
+     - The current was allocated at tt, but the branch currents are 3.4 times larger at ff, where parts on their tt targets draw about 69 nA before the logic's leakage.
+     - medium
+     - The allocation is made at ff, 27 C and 0.4 V, and the current bench runs ff first.
+     - The current row at ff and the logic bench's current at tt and ff: not built.
+
+4 Findings During Design
 ========================
 
 .. list-table::
@@ -94,10 +134,10 @@ The second review read the plan and the specification. Each case was worked with
      - fix
      - covered by
    * - D1
-     - With ngspice's default tolerances the solver steps across the slow edges, because each node holds only a few femtocoulombs of charge. In the stage bench at tt the line delay then came out 4 % and 13 % long for output steps of 20 and 2 us, and the gain at 2.32 and -1.50 %/mV. The per-clock cost in the plan was measured at such tolerances.
+     - With ngspice's default tolerances the solver steps across the slow edges, because each node holds only a few femtocoulombs of charge. In the stage bench at tt the line delay then came out 4 % and 13 % long for output steps of 20 and 2 us, and the gain at 2.32 and -1.50 %/mV. The per-clock cost in the plan was measured at such tolerances. On the extracted VCDL pair at ss and 0.35 V every setting without a step cap, ``reltol=1e-5`` included, put the delay up to 3 % and the gain up to 99 % off a converged run, while the earlier ``reltol=1e-4 trtol=1`` held within 0.1 % and 1.5 % at tt.
      - high
-     - Every transient bench sets ``reltol=1e-4`` and ``trtol=1``. At tt these give the same delay (9.10 us) and gain (1.68 %/mV) for output steps of 10, 20 and 50 us, within 0.2 % and 1.5 % of a run at ``reltol=1e-5`` with a 0.1 us step (``make stage-tolerance``, on the schematic netlists).
-     - The stage bench deck and its ``cpu_s_per_clock`` figure. ``make stage-tolerance`` runs outside CI.
+     - The stage and tile benches set ``reltol=1e-4``, ``trtol=1``, the KLU solver and a 1 us step cap, the cheapest setting of the solver study within 0.5 % of a converged delay (``reltol=1e-5``, 0.1 us step) and 3 % of its gain at tt and at ss and 0.35 V. On the extracted pair it gives at most 0.13 % and 1.9 % there, for 4.39 to 4.54 CPU-seconds a clock at tt and 3.71 to 4.05 s at ss and 0.35 V, against 4.56 to 4.84 s at tt for the earlier ``reltol=1e-4 trtol=1`` (``make tile-solver``). The phase-detector and rectifier benches keep the tighter tolerances of their own studies.
+     - The solver study ``make tile-solver``, with its table in the datasheet of the VCDL tiles, section 6, and the ``cpu_s_per_clock`` figure of the stage and tile benches. Both studies, ``make tile-solver`` and the earlier ``make stage-tolerance`` on the schematic netlists, run outside CI.
    * - D2
      - The first drawn pair ran the signal tracks beside the bias rails VB1 and VB2, with up to 1.1 fF from a line node to a rail. Every edge kicked both rails, and at ss and 0.35 V the extracted gain fell to 1.0 and 1.2 %/mV for the two lines against 2.06 %/mV on the schematic (``signoff sim signoff/leaves.toml stage --corner ss --at vdd=0.35``, with and without ``--schematic``, on that layout).
      - high
@@ -108,3 +148,8 @@ The second review read the plan and the specification. Each case was worked with
      - medium
      - The rectifier bench takes its conversion figures from the same cases at 10 kHz, which match the square law of the diode's own I-V curvature within 0.5 %, and prints the 433 MHz figures beside them without a row. The detector bench must use the same reference, or an open-circuit transient long enough to settle.
      - Row ``square_law_check`` of ``signoff/leaves.toml``, with ``rf_excess`` printed at tt, ss and ff. The detector bench is not built.
+   * - D4
+     - In the extracted VCDL pair the interleaved lines couple. At tt the gain of VCDL2 from V_CAL alone reads 1.75 %/mV against 1.62 %/mV for VCDL1 from V_ED alone, while the schematic gives 1.69 and 1.70 %/mV (``signoff sim signoff/tiles.toml tile --schematic --corner tt``). Stepping both inputs together hid the difference.
+     - medium
+     - The tile bench steps each input alone and prints the movement of the other path (``cross_1_pct``, ``cross_2_pct``). The sizing code must take K and the gains from the extracted tile, not from the stage bench.
+     - The tile bench at every corner and supply (``signoff run signoff/tiles.toml``), and the fault ``branch_inputs_swapped``, which the separate steps make visible. The sizing code is not built.

@@ -91,11 +91,18 @@ proc stage::plate {x} {
 
 # Devices, contacts and source straps, the same in every stage and in the
 # dummy. Gate poly across the gap between the rows is left to the caller.
-proc stage::devices {x} {
+# The starving device MS is 2 um wide unless a narrower width is given,
+# which slows the stage's slow edge; its diffusion keeps its top edge, where
+# it joins MN.
+proc stage::devices {x {starving 2.0}} {
     variable vdd
+    if {$starving < 0.5 || $starving > 2.0} {
+        error "starving width $starving um is outside 0.5 to 2 um"
+    }
+    set floor [- 2.80 $starving]
 
     # n-channel row: MS and MN on one diffusion, IN apart
-    draw::paint ndiff [+ $x 0.105] 0.80 [+ $x 4.675] 2.80
+    draw::paint ndiff [+ $x 0.105] $floor [+ $x 4.675] 2.80
     draw::paint ndiff [+ $x 4.675] 2.50 [+ $x 5.785] 2.80
     draw::paint ndiff [+ $x 5.995] 1.80 [+ $x 8.675] 2.80
 
@@ -111,7 +118,7 @@ proc stage::devices {x} {
     draw::paint poly [+ $x 6.335] 3.24 [+ $x 8.335] 4.60
 
     # diffusion contacts
-    draw::cuts ndc [+ $x 0.175] 0.87 [+ $x 0.335] 2.73
+    draw::cuts ndc [+ $x 0.175] [+ $floor 0.07] [+ $x 0.335] 2.73
     draw::cuts ndc [+ $x 5.555] 2.57 [+ $x 5.715] 2.73
     draw::cuts ndc [+ $x 6.065] 1.87 [+ $x 6.225] 2.71
 
@@ -137,11 +144,11 @@ proc stage::devices {x} {
 
 # One delay stage. Its input and output straps cross both tracks and its
 # bias strap both bias rails; only the vias pick the stage's own.
-proc stage::stage {x track bias} {
+proc stage::stage {x track bias {starving 2.0}} {
     variable track_a
     variable track_b
     variable vb2
-    devices $x
+    devices $x $starving
     plate   $x
 
     # input MP/MN: one gate through the gap, strap up to the tracks

@@ -8,3 +8,5 @@ C1  TOP BOT
 .subckt pd_flop D CK Q VDD VSS
 .subckt rectifier_stage IN OUT CB VSS
 D1  IN
+.subckt vcdl_pair_5 LAUNCH END1 END2 VED VCAL VDD VSS
+B1  VSS R1  i =

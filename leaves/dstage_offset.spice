@@ -1,0 +1,12 @@
+* ============================================================================
+* dstage_offset.spice  Single-line delay stage with a narrower starving device
+* ============================================================================
+
+* The VB2 rail passes through the cell and reaches no device.
+.subckt dstage_offset IN OUT VB1 VB2 VDD VSS
+XMP  X    IN   VDD  VDD sg13_lv_pmos w=0.3u l=1u
+XMN  X    IN   S    VSS sg13_lv_nmos w=0.3u l=0.5u
+XMS  S    VB1  VSS  VSS sg13_lv_nmos w=1.5u l=4u
+XIP  OUT  X    VDD  VDD sg13_lv_pmos w=1u   l=2u
+XIN  OUT  X    VSS  VSS sg13_lv_nmos w=1u   l=2u
+.ends dstage_offset

@@ -1,0 +1,308 @@
+# ============================================================================
+# vcdl.tcl  Tiler of the N-stage VCDL, and the procedures of the VCDL tilers
+# ============================================================================
+
+# A VCDL tile is one row of delay-stage leaves between two end dummies, with
+# the tuning branches below the row. The row's rails run through every leaf
+# by abutment; the tiler draws the ties from each branch up to the row, the
+# tracks over the end dummies and the ports, and writes the layout to
+# build/mag/CELL.mag and the netlist to build/tiles/CELL.spice from the same
+# list of placements.
+#
+# Run in Magic with TILE set to the cell's name and TILE_ARGS to the
+# tiler's parameters; vcdl_pair.tcl sources this file for its procedures.
+
+namespace eval stage {
+    variable library 1
+}
+source [file join [file dirname [info script]] .. leaves dstage_pair.tcl]
+
+namespace eval tile {
+    namespace path ::tcl::mathop
+
+    # branch outline and its pads, in the branch's own um
+    variable branch_w   27.53
+    variable branch_h   2.81
+    variable vb_pad     {21.49 22.57 0.97 1.77}
+    variable vss_pad    {26.79 27.46 0.39 2.35}
+    variable vdd_strip  {0.26 21.70 2.34 2.50}
+    variable vt_strip   {5.99 16.48 1.93 2.09}
+    variable vfix_strip {5.99 16.48 0.65 0.81}
+
+    # clearance between the branches' n-well and the row's substrate tie
+    variable gap 1.00
+
+    variable lines {}
+    variable cells {}
+}
+
+# ------------------------------------------------------------- placement ---
+# Start a tile: the Magic cell and its netlist lines
+proc tile::begin {cell} {
+    variable lines {}
+    variable cells {}
+    draw::begin $cell
+    draw::magic path build/mag
+}
+
+# Place leaf CELL with its lower left at x y, mirrored left to right when
+# asked, and write its netlist line with the given nets in port order.
+proc tile::place {leaf x y mirror name nets} {
+    variable lines
+    variable cells
+    draw::box $x $y $x $y
+    draw::magic getcell $leaf
+    if {$mirror} {
+        draw::magic sideways
+    }
+    lappend lines "$name [join $nets] $leaf"
+    if {$leaf ni $cells} {
+        lappend cells $leaf
+    }
+}
+
+# Row bottom, above the branches
+proc tile::row_y {} {
+    variable branch_h
+    variable gap
+    return [+ $branch_h $gap]
+}
+
+# Place the leaves of a row from the left edge; each entry is {leaf name
+# nets}. Returns the x of every leaf and the row's right edge.
+proc tile::row {entries} {
+    set x  0
+    set y  [row_y]
+    set xs {}
+    foreach entry $entries {
+        lassign $entry leaf name nets
+        place $leaf $x $y 0 $name $nets
+        lappend xs $x
+        set x [+ $x [leaf_width $leaf]]
+    }
+    return [list $xs $x]
+}
+
+proc tile::leaf_width {leaf} {
+    set pitch $stage::pitch
+    switch -- $leaf {
+        dstage_pair                 { return [* 2 $pitch] }
+        dstage_dummy - dstage_single - dstage_offset { return $pitch }
+        default { error "no width known for leaf $leaf" }
+    }
+}
+
+# A branch-local span {u1 u2} in the tile's x, for a branch at bx
+proc tile::span {bx mirror u1 u2} {
+    variable branch_w
+    if {$mirror} {
+        return [list [+ $bx [- $branch_w $u2]] [+ $bx [- $branch_w $u1]]]
+    }
+    return [list [+ $bx $u1] [+ $bx $u2]]
+}
+
+# ----------------------------------------------------------------- wiring ---
+# A 0.2 um via of TYPE centred on x y
+proc tile::via {type x y} {
+    draw::paint $type [- $x 0.10] [- $y 0.10] [+ $x 0.10] [+ $y 0.10]
+}
+
+# Supply and ground of a branch at bx to the row's rails: ground by Metal1
+# straight up from the branch's ground pad, supply by Metal3 from the
+# branch's supply strip to the row's supply rail.
+proc tile::branch_supply {bx mirror} {
+    variable vss_pad
+    variable vdd_strip
+    set row [row_y]
+    lassign $vss_pad u1 u2 bottom top
+    lassign [span $bx $mirror $u1 $u2] x1 x2
+    draw::paint m1 $x1 $top $x2 [+ $row [stage::high $stage::vss]]
+
+    # supply: a Metal1 pad on the strip, via1, Metal2, via2, Metal3 up to
+    # the rail, and the same stack down onto the rail
+    lassign $vdd_strip u1 u2 bottom top
+    lassign [span $bx $mirror [+ $u1 0.74] [+ $u1 1.04]] x1 x2
+    set x [/ [+ $x1 $x2] 2.0]
+    draw::paint m1 $x1 $bottom $x2 [+ $bottom 0.40]
+    draw::paint m2 $x1 $bottom $x2 [+ $bottom 0.66]
+    via via1 $x [+ $bottom 0.15]
+    via via2 $x [+ $bottom 0.51]
+    lassign $stage::vdd low high
+    set middle [+ $row [/ [+ $low $high] 2.0]]
+    draw::paint m3 $x1 [+ $bottom 0.36] $x2 [+ $middle 0.15]
+    draw::paint m2 [- $x1 0.40] [- $middle 0.12] $x2 [+ $middle 0.12]
+    via via2 $x $middle
+    via via1 [- $x 0.35] $middle
+}
+
+# Bias of a branch at bx to the row's rail: VB1 is the lowest Metal2 rail
+# and is met by Metal2 straight up; VB2 lies above the VB1 rail and its
+# ground shield, so it is met by Metal3 and a via2 onto the rail. Returns
+# the x where the tie meets the rail.
+proc tile::branch_bias {bx mirror rail} {
+    variable vb_pad
+    set row [row_y]
+    lassign $vb_pad u1 u2 bottom top
+    lassign [span $bx $mirror 21.88 22.18] x1 x2
+    set x [/ [+ $x1 $x2] 2.0]
+    via via1 $x 1.37
+    if {$rail eq "vb1"} {
+        draw::paint m2 $x1 1.22 $x2 [+ $row [stage::high $stage::vb1]]
+    } else {
+        lassign $stage::vb2 low high
+        set middle [+ $row [/ [+ $low $high] 2.0]]
+        draw::paint m2 $x1 1.22 $x2 1.92
+        via via2 $x 1.77
+        draw::paint m3 $x1 1.62 $x2 [+ $middle 0.15]
+        via via2 $x $middle
+    }
+    return $x
+}
+
+# Tie the fixed stack of a branch off: its gates to the supply strip
+proc tile::fixed_off {bx mirror} {
+    variable vfix_strip
+    variable vdd_strip
+    lassign [span $bx $mirror 9.90 10.30] x1 x2
+    set x [/ [+ $x1 $x2] 2.0]
+    draw::paint m1 $x1 0.58 $x2 0.88
+    draw::paint m1 $x1 2.34 $x2 2.74
+    draw::paint m2 $x1 0.58 $x2 2.74
+    via via1 $x 0.73
+    via via1 $x 2.54
+}
+
+# A port on a strip of the branch at bx
+proc tile::branch_port {name bx mirror strip} {
+    lassign $strip u1 u2 bottom top
+    lassign [span $bx $mirror $u1 $u2] x1 x2
+    draw::port $name m1 $x1 $bottom $x2 $top
+}
+
+# Track TRACK of the row, in Metal2 from x1 to x2
+proc tile::track {track x1 x2} {
+    lassign $track low high
+    set row [row_y]
+    draw::paint m2 $x1 [+ $row $low] $x2 [+ $row $high]
+}
+
+proc tile::track_port {name track x1 x2} {
+    lassign $track low high
+    set row [row_y]
+    draw::port $name m2 $x1 [+ $row $low] $x2 [+ $row $high]
+}
+
+# Supply and ground ports on the row's rails
+proc tile::rail_ports {width} {
+    set row [row_y]
+    draw::port VDD m1 0 [+ $row [stage::low $stage::vdd]] $width [+ $row [stage::high $stage::vdd]] power
+    draw::port VSS m1 0 [+ $row [stage::low $stage::vss]] $width [+ $row [stage::high $stage::vss]] ground
+}
+
+# Keep a Metal3 landing on a bias rail clear of the stages' via1s on that
+# rail: the distance from x to the nearest bias via of a stage at xs
+proc tile::clearance {x xs offset} {
+    set nearest 1e9
+    foreach stage_x $xs {
+        set via [+ $stage_x $offset 2.445]
+        set nearest [expr {min($nearest, abs($x - $via))}]
+    }
+    return $nearest
+}
+
+# -------------------------------------------------------------- netlists ---
+proc tile::write_netlist {cell title ports} {
+    variable lines
+    variable cells
+    file mkdir build/tiles
+    set out [open build/tiles/$cell.spice w]
+    puts $out "* [string repeat = 76]"
+    puts $out "* $cell.spice  $title"
+    puts $out "* [string repeat = 76]"
+    puts $out "* Generated by the VCDL tilers (tilers/vcdl.tcl), from the parameters that"
+    puts $out "* placed the layout build/mag/$cell.mag."
+    puts $out ""
+    foreach leaf $cells {
+        puts $out ".include ../../leaves/$leaf.spice"
+    }
+    puts $out ""
+    puts $out ".subckt $cell [join $ports]"
+    foreach line $lines {
+        puts $out $line
+    }
+    puts $out ".ends $cell"
+    close $out
+}
+
+proc tile::whole {name value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        error "$name must be a whole number of at least 1, not '$value'"
+    }
+}
+
+# ------------------------------------------------------------ vcdl tiler ---
+# N-stage VCDL: dummy, N single-line stages on VB1, dummy, with one tuning
+# branch below. The VB2 rail, which only passes through a single line, is
+# tied to ground and shields like the rails beside it. Ports IN OUT VT VFIX
+# VDD VSS; IN and OUT are on track A at the left and right edges.
+namespace eval vcdl {
+    namespace path ::tcl::mathop
+}
+
+proc vcdl::tile {cell stages} {
+    tile::whole stages $stages
+    set pitch $stage::pitch
+    tile::begin $cell
+
+    set entries [list [list dstage_dummy XDL {VB VSS VDD VSS}]]
+    set previous IN
+    for {set index 1} {$index <= $stages} {incr index} {
+        set next [expr {$index == $stages ? "OUT" : "N$index"}]
+        lappend entries [list dstage_single XS$index [list $previous $next VB VSS VDD VSS]]
+        set previous $next
+    }
+    lappend entries [list dstage_dummy XDR {VB VSS VDD VSS}]
+    lassign [tile::row $entries] xs width
+
+    # branch centred below the row
+    set bx [draw::snap [/ [- $width $tile::branch_w] 2.0]]
+    tile::place vcdl_branch $bx 0 0 XBR {VT VFIX VB VDD VSS}
+    tile::branch_supply $bx 0
+    tile::branch_bias   $bx 0 vb1
+
+    # VB2 to the ground rails beside it, in the left dummy
+    set row [tile::row_y]
+    draw::paint m2 3.00 [+ $row [stage::low $stage::guard]] 3.30 [+ $row [stage::high $stage::shield]]
+
+    # track A over the dummies to the edges
+    tile::track $stage::track_a 0 [+ $pitch 0.20]
+    tile::track $stage::track_a [- $width $pitch 0.20] $width
+
+    tile::track_port IN  $stage::track_a 0 0.20
+    tile::track_port OUT $stage::track_a [- $width 0.20] $width
+    tile::branch_port VT   $bx 0 $tile::vt_strip
+    tile::branch_port VFIX $bx 0 $tile::vfix_strip
+    tile::rail_ports $width
+
+    tile::write_netlist $cell "$stages-stage VCDL with its tuning branch" {IN OUT VT VFIX VDD VSS}
+    draw::save $cell
+}
+
+# Run the tiler named TILER on the parameters in the environment: TILE is
+# the cell, TILE_ARGS the parameters. A tiler that sources this file for
+# its procedures sets tile::library first.
+proc tile::run {tiler} {
+    if {![info exists ::env(TILE)] || ![info exists ::env(TILE_ARGS)]} {
+        puts "$tiler: TILE and TILE_ARGS must be set"
+        exit 1
+    }
+    if {[catch {${tiler}::tile $::env(TILE) {*}$::env(TILE_ARGS)} message]} {
+        puts "$tiler: $message"
+        exit 1
+    }
+    draw::magic quit -noprompt
+}
+
+if {![info exists tile::library]} {
+    tile::run vcdl
+}

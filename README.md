@@ -20,6 +20,7 @@ The configurations are listed in the following table.
 | configuration | content |
 |---|---|
 | `signoff/leaves.toml` | the leaf cells, a short abutted row of them and their benches, at the corners tt, ss and ff |
+| `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction, and the tile bench on the core's VCDL pair |
 | `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
 
 ## 3 Tools
@@ -36,7 +37,7 @@ The build needs the tools below. All of them except the Python packages are part
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` |
 | Tcl, GNU Make, rsync, patch | painters and the build |
 | Python 3 with pytest and klayout | post scripts of the benches, the own layout checks and their tests; `PYTHON_EXE` names the Python that runs the kit's LVS deck, python3 where it is not set |
-| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`, `ring-leakage`) |
+| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `tile-solver`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`, `ring-leakage`) |
 
 ## 4 Repository
 
@@ -44,10 +45,11 @@ The build needs the tools below. All of them except the Python packages are part
 |---|---|
 | `magic/` | project magicrc and the drawing procedures shared by every painter |
 | `leaves/` | one painter and one SPICE netlist per leaf |
-| `benches/` | ngspice decks, the kit's `.spiceinit` and the post scripts |
+| `tilers/` | Magic Tcl tilers, which write a layout and its netlist from the same parameters |
+| `benches/` | ngspice decks and the post scripts; the build copies the kit's `.spiceinit` beside them |
 | `checks/` | own layout checks: the kit's KLayout LVS deck on every cell, and the guard-ring and shield check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, with inputs in `tests/cases/` |
 | `doc/` | the design review table and design notes |
 
-A bench runs standalone from its folder, for example `cd benches && PDK=ihp-sg13g2 ngspice -b stage.sp`.
+A bench runs standalone from its folder once `make layouts` has copied the start-up file, for example `cd benches && PDK=ihp-sg13g2 ngspice -b stage.sp`. The tile bench needs the tiles' netlists in `build/tiles/`, which the same command writes.
