@@ -84,7 +84,7 @@ The second review read the plan and the specification. Each case was worked with
 3 Findings of the Plan's Second Review
 ======================================
 
-The plan's budgets were reviewed again once the extracted leaves had been measured. Each finding below is given as in section 1.
+The plan's second review read its budgets by hand calculation once the extracted leaves had been measured, and simulated nothing. Each finding below is given as in section 1, with what this project has run against it.
 
 .. list-table::
    :header-rows: 1

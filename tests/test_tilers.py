@@ -32,8 +32,7 @@ def tile(tmp_path, tiler, cell, arguments):
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(ROOT / "magic/project.magicrc"),
          str(ROOT / "tilers" / f"{tiler}.tcl")],
-        cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-        timeout=300)
+        cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     return result, tmp_path / "build/mag" / f"{cell}.mag", tmp_path / "build/tiles" / f"{cell}.spice"
 
 

@@ -137,8 +137,7 @@ proc tile::branch_supply {bx mirror} {
 
 # Bias of a branch at bx to the row's rail: VB1 is the lowest Metal2 rail
 # and is met by Metal2 straight up; VB2 lies above the VB1 rail and its
-# ground shield, so it is met by Metal3 and a via2 onto the rail. Returns
-# the x where the tie meets the rail.
+# ground shield, so it is met by Metal3 and a via2 onto the rail.
 proc tile::branch_bias {bx mirror rail} {
     variable vb_pad
     set row [row_y]
@@ -156,7 +155,6 @@ proc tile::branch_bias {bx mirror rail} {
         draw::paint m3 $x1 1.62 $x2 [+ $middle 0.15]
         via via2 $x $middle
     }
-    return $x
 }
 
 # Tie the fixed stack of a branch off: its gates to the supply strip
