@@ -50,7 +50,8 @@ meas tran t_end2 when v(end2)=$half rise=1
 let delay_1_us = (t_end1 - t_launch) * 1e6
 let delay_2_us = (t_end2 - t_launch) * 1e6
 let lead_pct = (delay_1_us / delay_2_us - 1) * 100
-print delay_1_us delay_2_us lead_pct
+let offset_ln = ln(delay_1_us / delay_2_us)
+print delay_1_us delay_2_us lead_pct offset_ln
 set d1 = $&delay_1_us
 set d2 = $&delay_2_us
 

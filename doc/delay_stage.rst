@@ -86,15 +86,15 @@ rise of the line's end, 10 to 90 %      0.272   1.11    0.094   us
 
 At the supply limits the same run gives the figures below.
 
-=====================  ========  ========  ========  ========  ========  ========  =====
-figure                 tt 0.35   tt 0.5    ss 0.35   ss 0.5    ff 0.35   ff 0.5    unit
-=====================  ========  ========  ========  ========  ========  ========  =====
-line delay, VCDL1      20.6      3.43      99.4      7.67      5.10      1.78      us
-gain, VCDL1            1.92      1.04      1.99      1.41      1.31      0.74      %/mV
-gain over log-slope    0.78      0.93      0.64      0.91      0.84      0.94
-branch current         0.92      11.2      0.14      4.55      4.70      24.5      nA
-rise of the line's end 0.620     0.089     3.22      0.202     0.157     0.049     us
-=====================  ========  ========  ========  ========  ========  ========  =====
+======================  ========  ========  ========  ========  ========  ========  =====
+figure                  tt 0.35   tt 0.5    ss 0.35   ss 0.5    ff 0.35   ff 0.5    unit
+======================  ========  ========  ========  ========  ========  ========  =====
+line delay, VCDL1       20.6      3.43      99.4      7.67      5.10      1.78      us
+gain, VCDL1             1.92      1.04      1.99      1.41      1.31      0.74      %/mV
+gain over log-slope     0.78      0.93      0.64      0.91      0.84      0.94
+branch current          0.92      11.2      0.14      4.55      4.70      24.5      nA
+rise of the line's end  0.620     0.089     3.22      0.202     0.157     0.049     us
+======================  ========  ========  ========  ========  ========  ========  =====
 
 The gain follows the branch log-slope within 15 % at 0.4 V, as the model tau = m C dV / I predicts. At low supply the fast edges carry more of the delay. At ss and 0.35 V the branch carries 0.14 nA, so the bias rail (about 240 MOhm) needs tens of microseconds to recover from the kick of each edge, and the gain falls to 0.64 of the log-slope. That cause follows from the rail's impedance and was not isolated by a simulation of its own. The line delay at 0.35 V exceeds the 62.5 us that fits half of a quarter period at 2 kHz. It is held against the ring oscillator's period, built from the same stages, once that block exists.
 

@@ -99,7 +99,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - A rule that CO first falls within 6 periods sized the coarse step at 2.45 mV, so V_CAL(11) was 26.9 mV while a widened VCDL2 starving NMOS moved the balance at tt only to 17.1 mV. Every sample stayed in range and the faulted loop still locked.
      - high
      - The rule is withdrawn. The coarse step is sized from the window of the calibration-range inequality (V_CAL(11) just above the highest balance point plus 2.5 sigma_b), and lock may take up to 11 periods.
-     - The tile bench gives the balance points at all nine corner and supply points and sigma_b at tt (``signoff/tiles.toml``, rows ``balance_floor``, ``balance_floor_supply`` and ``balance_spread``). @@R9@@ The sizing test of the inequality and both widened-NMOS fault entries are not built.
+     - The tile bench gives the balance points at all nine corner and supply points (``signoff/tiles.toml``, rows ``balance_floor`` and ``balance_floor_supply``) and sigma_ln at tt (row ``balance_spread``, unmet at 0.0756 against 0.05 and listed in ``signoff/pending``). The sizing test of the inequality and both widened-NMOS fault entries are not built.
    * - R10
      - At tt a lock took 160 clocks, halving the coarse step to the fine step 128 and a bisection of the step 160 more, about 480 clocks in all and 700 with an 11-period lock, against 300.
      - high
@@ -109,7 +109,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The CI table left out the fault runs and assumed a cost per clock that the extracted lines alone already reach, so the whole CI came to about 430 CPU-minutes.
      - high
      - A budget of 1.5 CPU-seconds a clock for the core and 550 clocks a run, the fault runs in the table, an mc bench that judges each sample at the two window edges only, and the cost of the lines and of the logic measured before the core is assembled.
-     - ``cpu_s_per_clock`` of the tile bench at every corner and supply, with the stretch row ``pair_cost`` (``signoff/tiles.toml``), and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the 1.5 s budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
+     - ``cpu_s_per_clock`` of the tile bench at every corner and supply, with the row ``pair_cost`` at 2 s, half of the core's 4 s (``signoff/tiles.toml``, unmet and listed in ``signoff/pending``), and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
    * - R12
      - The hold-leakage rule covered one counting period at ff. The step measurement holds V_CAL for several periods, the tuned gate of the VCDL2 branch gives 0.66 pA at tt and 2.2 pA at ff into C_H, and at ss and 0.35 V a counting period lasts about 162 ms.
      - high

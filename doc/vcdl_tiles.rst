@@ -33,14 +33,14 @@ A tiler runs in Magic with the cell's name in ``TILE`` and the parameters in ``T
 
 Each tiler is signed off at the core's stage count and at twice that count, with RC extraction at tt, ss and ff (``signoff run signoff/tiles.toml``). Each cell below is clean in DRC and LVS there, and in the kit's KLayout LVS deck (``make checks``).
 
-=================  ======================  ==========  =========================================
-cell               parameters              area (um2)  ports
-=================  ======================  ==========  =========================================
-``vcdl_5``         5                       572.89      IN OUT VT VFIX VDD VSS
-``vcdl_10``        10                      981.71      IN OUT VT VFIX VDD VSS
-``vcdl_pair_5``    5, 1 ``dstage_offset``  1063.5      LAUNCH END1 END2 VED VCAL VDD VSS
-``vcdl_pair_10``   10, 2 ``dstage_offset``  1962.9     LAUNCH END1 END2 VED VCAL VDD VSS
-=================  ======================  ==========  =========================================
+=================  =======================  ==========  =========================================
+cell               parameters               area (um2)  ports
+=================  =======================  ==========  =========================================
+``vcdl_5``         5                        572.89      IN OUT VT VFIX VDD VSS
+``vcdl_10``        10                       981.71      IN OUT VT VFIX VDD VSS
+``vcdl_pair_5``    5, 1 ``dstage_offset``   1063.5      LAUNCH END1 END2 VED VCAL VDD VSS
+``vcdl_pair_10``   10, 2 ``dstage_offset``  1962.9      LAUNCH END1 END2 VED VCAL VDD VSS
+=================  =======================  ==========  =========================================
 
 All tiles are 9.10 um high. The ports lie as follows.
 
@@ -87,14 +87,14 @@ gain, VCDL2 (V_CAL)        2.02      1.10      2.13      1.53      1.36      0.8
 balance point V_CAL        13.18     23.26     13.79     17.27     18.09     31.29     mV
 =========================  ========  ========  ========  ========  ========  ========  =====
 
-Forty mismatch samples at tt give a balance point of 15.66 mV on average with sigma_b = 4.38 mV of V_CAL, or 3.68 mV referred to V_ED at K = 0.841. One sample has its balance at -0.68 mV, so path 1 wins at V_CAL = 0 in that sample.
+Forty mismatch samples at tt give a balance point of 15.66 mV on average with sigma_b = 4.38 mV of V_CAL, or 3.68 mV referred to V_ED at K = 0.841. One sample has its balance at -0.68 mV, so path 1 wins at V_CAL = 0 in that sample. The offset d = ln(tau1 / tau2) with V_ED and V_CAL at 0 V is 0.248 at tt, and its spread over the same samples is sigma_ln = 0.0756. As a second method, sigma_b times the mean VCDL2 gain of the samples (1.69 %/mV) gives 0.0742. Sample by sample the balance point follows the offset at 58 mV per unit of ln(tau1 / tau2), which is the inverse of that gain, with a correlation of 0.9994.
 
 The interleaved lines couple in the layout. At tt the gain of VCDL2 from V_CAL alone reads 8 % above that of VCDL1 from V_ED alone, while the schematic gives the two within 0.4 % (``signoff sim signoff/tiles.toml tile --schematic --corner tt``). Each input stepped alone moves the other path by up to 0.13 % on the extracted pair and up to 0.06 % on the schematic. Path 1 at ss and 0.35 V (128.4 us) exceeds a quarter of the 2 kHz period (125 us), and is held against the ring oscillator's period once that block exists.
 
 4 Offset VCDL
 =============
 
-The offset VCDL must keep the balance point at least 2.5 sigma_b above V_CAL = 0 at every corner and supply, and every millivolt beyond that widens the spread of the balance point across corners. A fraction of a stage is set by the width of the offset stage's starving device. The lowest balance point lies at ss and 0.4 V for every width tried. The drawn width's figures come from ``signoff run signoff/tiles.toml``, the others from ``signoff sim`` and ``signoff run`` of the same configuration on the tree with the width changed, all at the solver settings of section 6. The plain stage was run without mismatch samples.
+The offset VCDL must keep the balance point at least 2.5 sigma_b above V_CAL = 0 at every corner and supply, and every millivolt beyond that widens the spread of the balance point across corners. A fraction of a stage is set by the width of the offset stage's starving device. The lowest balance point lies at ss and 0.4 V for every width tried. The drawn width's figures come from ``signoff run signoff/tiles.toml``, the others from ``signoff sim`` and ``signoff run`` of the same configuration on the tree with the width changed, all at the solver settings of section 7. The plain stage was run without mismatch samples.
 
 =====================  ===========  =========================  ==============  ===============
 offset stage           lead at tt   lowest balance, ss 0.4 V   sigma_b at tt   ratio
@@ -107,16 +107,31 @@ offset stage           lead at tt   lowest balance, ss 0.4 V   sigma_b at tt   r
 
 The 1.5 um stage is the smallest offset of these that keeps 2.5 sigma_b, with 0.3 mV to spare at ss and 0.4 V. The spread sigma_b itself grows with the offset, because mismatch of the branches scales the whole balance point.
 
-5 Findings
+5 Unmet Rows
+============
+
+Two design rows of ``signoff/tiles.toml`` are missed by the drawn pair, so ``signoff run signoff/tiles.toml`` ends in SIGNOFF OPEN. Both stand in ``signoff/pending`` with the figures below, which come from that run unless the table says otherwise. The mismatch samples use fixed seeds, so sigma_ln repeats exactly, while the cost moves with the load on the machine.
+
+==================  ================================================  ============  ============
+row                 figure and run                                    limit         measured
+==================  ================================================  ============  ============
+``balance_spread``  sigma_ln over 40 samples at tt                    at most 0.05  0.0756
+``pair_cost``       CPU seconds a clock at tt, ss and ff, two runs    at most 2     4.32 to 5.49
+``pair_cost``       the same at tt, run alone (``make tile-solver``)  at most 2     4.39 to 4.54
+==================  ================================================  ============  ============
+
+The limit of ``balance_spread`` is the spread that lets the three inequalities of the calibration range hold together for m = 5 slow edges. The limit of ``pair_cost`` is half of the 4 CPU-seconds a clock that the CI budget gives the whole core. The sign-off run reads the cost higher than a run alone, because its runs share eight cores.
+
+6 Findings
 ==========
 
-The calibration-range inequality cannot hold with the present leaves. It needs 2.5 sigma_b below n V_T ln(m / (m - 1)) = 6.9 mV referred to V_ED for m = 5, but the tile gives 2.5 sigma_b = 9.2 mV. The spread must fall by about a quarter, which is a task for the sizing code (starving and branch devices).
+The calibration range bounded in delay cannot hold with the present leaves. It needs 2.5 sigma_ln + 2c below the speed-up s = 0.19 of a widened VCDL2 starving NMOS for m = 5, and the measured sigma_ln alone gives 2.5 sigma_ln = 0.189, which leaves no room for the corner spread c. The spread must fall by about a third, which is a task for the sizing code (starving and branch devices).
 
 The balance point spreads across corners far more than the shift of a widened VCDL2 starving NMOS. At 0.4 V it runs from 11.27 mV at ss to 21.75 mV at ff, so V_CAL(11) must lie at or above 32.7 mV, 17.9 mV of V_CAL above the balance at tt (15.0 mV referred to V_ED). A widened NMOS moves the balance by at most 6.9 mV referred to V_ED, so at tt it cannot push the balance above V_CAL(11), and the widened-NMOS faults would stay uncaught. This is finding R9 in a new form and is reported to the sizing code and the loop.
 
-The pair alone costs about 4.5 CPU-seconds a clock at tt (section 6), against 1.5 s for the whole core in the CI budget. Half of the budget for the rest of the core would need the pair at 0.75 s.
+The pair alone costs about 4.5 CPU-seconds a clock at tt (section 7), more than the 4 s that the CI budget gives the whole core.
 
-6 Simulation
+7 Simulation
 ============
 
 The tile bench sets ``reltol=1e-4``, ``trtol=1`` and the KLU solver, and caps the time step at 1 us. The solver study (``make tile-solver``, outside CI) ran the bench on the extracted pair at tt and at ss and 0.35 V, where the edges are slowest, for each setting in the table below and for a converged run (``reltol=1e-5``, 0.1 us step). The step is the output step of the transient, which ngspice also takes as the largest time step, except that 20 us leaves its own limit of a fiftieth of the run (10.1 us). The delay and gain columns give the larger deviation of the two paths from the converged run, and each CPU figure is the range of two runs of the deck alone on the machine.

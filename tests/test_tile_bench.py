@@ -34,6 +34,7 @@ def test_delays_and_lead(known):
     assert figures["delay_1_us"] == pytest.approx(12 + END_NS / 1000, abs=0.005)
     assert figures["delay_2_us"] == pytest.approx(10 + END_NS / 1000, abs=0.005)
     assert figures["lead_pct"] == pytest.approx(19.98, abs=0.05)
+    assert figures["offset_ln"] == pytest.approx(math.log(12.01 / 10.01), abs=5e-4)
 
 
 def test_gains_and_ratio(known):
@@ -81,6 +82,7 @@ def test_path_1_ahead_gives_a_negative_balance(tmp_path):
     code, figures, log = bench(tmp_path, "tile_path1_wins.spice")
     assert code == 0, log
     assert figures["lead_pct"] < 0
+    assert figures["offset_ln"] == pytest.approx(math.log(10.01 / 12.01), abs=5e-4)
     assert figures["vcal_balance_mv"] == pytest.approx(60 * math.log(10.01 / 12.01), abs=0.02)
 
 
@@ -118,10 +120,12 @@ def test_no_balance_point_prints_no_figure(tmp_path):
 def test_missing_cell_prints_no_figure(tmp_path):
     code, figures, log = bench(tmp_path, "absent.spice")
     assert "delay_1_us" not in figures
+    assert "offset_ln" not in figures
     assert "vcal_balance_mv" not in figures
 
 
 def test_garbled_cell_prints_no_figure(tmp_path):
     code, figures, log = bench(tmp_path, "garbled.spice")
     assert "delay_1_us" not in figures
+    assert "offset_ln" not in figures
     assert "vcal_balance_mv" not in figures

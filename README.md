@@ -13,7 +13,7 @@ Two commands set up and run everything on a fresh machine of the project's kind.
 
 ## 2 Sign-off
 
-Sign-off is the command `signoff`, installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`, which lists every unmet figure and every part of the statement of work that is not built yet.
+Sign-off is the command `signoff`, installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`. It exits 0, so CI goes on, but the configuration is not signed off, and no release is cut while the list holds a row. The list holds every unmet figure with its best value and the run that made it, and every part of the statement of work that is not built yet. A row under which nothing fails must leave the list, so a row once met fails the run when it is missed again.
 
 The configurations are listed in the following table.
 
@@ -22,6 +22,8 @@ The configurations are listed in the following table.
 | `signoff/leaves.toml` | the leaf cells, a short abutted row of them and their benches, at the corners tt, ss and ff |
 | `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction, and the tile bench on the core's VCDL pair |
 | `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
+
+Both runs end in `SIGNOFF OPEN` today. The leaves fail only the LVS of the four guard-ring cells, under a `tool:` row, and the tiles fail only their unmet design rows `balance_spread` and `pair_cost`.
 
 ## 3 Tools
 
