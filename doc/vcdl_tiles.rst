@@ -87,7 +87,7 @@ gain, VCDL2 (V_CAL)        2.02      1.10      2.13      1.53      1.36      0.8
 balance point V_CAL        13.18     23.26     13.79     17.27     18.09     31.29     mV
 =========================  ========  ========  ========  ========  ========  ========  =====
 
-Forty mismatch samples at tt give a balance point of 15.66 mV on average with sigma_b = 4.38 mV of V_CAL, or 3.68 mV referred to V_ED at K = 0.841. One sample has its balance at -0.68 mV, so path 1 wins at V_CAL = 0 in that sample. The offset d = ln(tau1 / tau2) with V_ED and V_CAL at 0 V is 0.248 at tt, and its spread over the same samples is sigma_ln = 0.0756. As a second method, sigma_b times the mean VCDL2 gain of the samples (1.69 %/mV) gives 0.0742. Sample by sample the balance point follows the offset at 58 mV per unit of ln(tau1 / tau2), which is the inverse of that gain, with a correlation of 0.9994.
+Forty mismatch samples at tt give a balance point of 15.66 mV on average with sigma_b = 4.38 mV of V_CAL, or 3.68 mV referred to V_ED at K = 0.841. One sample has its balance at -0.68 mV, so path 1 wins at V_CAL = 0 in that sample. The offset d = ln(tau1 / tau2) with V_ED and V_CAL at 0 V is 0.248 at tt, and its spread over the same samples is sigma_ln = 0.0756. As a second method, sigma_b times the mean VCDL2 gain of the samples (1.69 %/mV) gives 0.0742. Sample by sample the balance point follows the offset at 58 mV per unit of ln(tau1 / tau2), which is the inverse of that gain, with a correlation of 0.9994. These three figures were computed once, outside CI, from the forty sample logs of the same sign-off run, and no script in the project repeats them.
 
 The interleaved lines couple in the layout. At tt the gain of VCDL2 from V_CAL alone reads 8 % above that of VCDL1 from V_ED alone, while the schematic gives the two within 0.4 % (``signoff sim signoff/tiles.toml tile --schematic --corner tt``). Each input stepped alone moves the other path by up to 0.13 % on the extracted pair and up to 0.06 % on the schematic. Path 1 at ss and 0.35 V (128.4 us) exceeds a quarter of the 2 kHz period (125 us), and is held against the ring oscillator's period once that block exists.
 
@@ -125,7 +125,7 @@ The limit of ``balance_spread`` is the spread that lets the three inequalities o
 6 Findings
 ==========
 
-The calibration range bounded in delay cannot hold with the present leaves. It needs 2.5 sigma_ln + 2c below the speed-up s = 0.19 of a widened VCDL2 starving NMOS for m = 5, and the measured sigma_ln alone gives 2.5 sigma_ln = 0.189, which leaves no room for the corner spread c. The spread must fall by about a third, which is a task for the sizing code (starving and branch devices).
+The calibration range bounded in delay cannot hold with the present leaves. It needs 2.5 sigma_ln + 2c below the speed-up s = 0.19 of a widened VCDL2 starving NMOS for m = 5, and the measured sigma_ln alone gives 2.5 sigma_ln = 0.189, which leaves no room for the corner spread c. The spread must fall by at least a third, which is a task for the sizing code (starving and branch devices).
 
 The balance point spreads across corners far more than the shift of a widened VCDL2 starving NMOS. At 0.4 V it runs from 11.27 mV at ss to 21.75 mV at ff, so V_CAL(11) must lie at or above 32.7 mV, 17.9 mV of V_CAL above the balance at tt (15.0 mV referred to V_ED). A widened NMOS moves the balance by at most 6.9 mV referred to V_ED, so at tt it cannot push the balance above V_CAL(11), and the widened-NMOS faults would stay uncaught. This is finding R9 in a new form and is reported to the sizing code and the loop.
 
