@@ -116,7 +116,7 @@ Two design rows of ``signoff/tiles.toml`` are missed by the drawn pair, so ``sig
 row                 figure and run                                    limit         measured
 ==================  ================================================  ============  ============
 ``balance_spread``  sigma_ln over 40 samples at tt                    at most 0.05  0.0756
-``pair_cost``       CPU seconds a clock at tt, ss and ff, two runs    at most 2     4.32 to 5.49
+``pair_cost``       CPU seconds a clock at tt, ss and ff, four runs   at most 2     3.70 to 5.49
 ``pair_cost``       the same at tt, run alone (``make tile-solver``)  at most 2     4.39 to 4.54
 ==================  ================================================  ============  ============
 
