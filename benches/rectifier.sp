@@ -3,8 +3,10 @@
 .lib cornerCAP.lib cap_typ
 .include ../leaves/rectifier_stage.spice
 
-* abstol reaches the femtoampere curvature of the diode at +-2 mV
-.option reltol=1e-4 abstol=1e-18
+* abstol reaches the femtoampere curvature of the diode at +-2 mV. The
+* rectified current at 433 MHz needs reltol=1e-6, and at 1e-4 it comes out
+* 64 % low at tt.
+.option reltol=1e-6 abstol=1e-18
 
 .param vdd    = 0.4
 .param freq   = 433e6
@@ -102,60 +104,57 @@ echo coupling = $&coupling
 
 * --------------------------------------------------------- RF conversion ---
 * Conversion is the rectified short-circuit current of both sides over the
-* conductance, averaged over the last 20 of 60 cycles. At 433 MHz the
-* diode's picoamperes ride on 100 pA of displacement current, and the
-* average drifts with the time step, so each case runs at 512 and 1024
-* points a cycle and is extrapolated to zero step. Even so it reads high
-* at small swings, so the design figure is taken from the same cases at
-* 10 kHz, where the displacement current is negligible.
+* conductance, from the charge through the cathode source between cycles 20
+* and 40. At 433 MHz the displacement charge of the node swings by
+* thousands of times the rectified charge, so each case runs at plus and
+* minus the swing and the two are averaged. The displacement part changes
+* sign with the swing and the rectified part does not.
 set index = 0
 foreach amplitude 2m 5m 10m
   let index = $index + 1
   set index = $&index
   let swing = $coupling * $amplitude
+  let inverse = -swing
   set swing = $&swing
+  set inverse = $&inverse
   foreach frequency 433e6 10e3
     alterparam freq = $frequency
     let period = 1 / $frequency
-    let start = 40 * period
-    let stop = 60 * period
-    set period = $&period
+    let step = period / 64
+    let start = 20 * period
+    let finish = 40 * period
+    let stop = 41 * period
+    set step = $&step
     set start = $&start
+    set finish = $&finish
     set stop = $&stop
-    if $frequency = 10e3
-      set steps = ( 128 )
-    else
-      set steps = ( 512 1024 )
-    end
-    set total = 0
+    set currents = ( )
     foreach side anode cathode
-      alterparam anode = 0
-      alterparam cathode = 0
-      alterparam $side = $swing
-      set currents = ( )
-      foreach points $steps
-        let step = $period / $points
-        set step = $&step
+      foreach drive $swing $inverse
+        alterparam anode = 0
+        alterparam cathode = 0
+        alterparam $side = $drive
         reset
         tran $step $stop 0 $step
-        meas tran rectified avg i(vout) from=$start to=$stop
+        let charge = integ(i(vout))
+        meas tran charge_start find charge at=$start
+        meas tran charge_finish find charge at=$finish
+        let rectified = (charge_finish - charge_start) / ($finish - $start)
         set currents = ( $currents $&rectified )
+        destroy
       end
-      if $frequency = 10e3
-        let total = $total + $currents[1]
-      else
-        let total = $total + 2 * $currents[2] - $currents[1]
-      end
-      set total = $&total
     end
-    let conversion_uv = $total / 2 / $g0 * 1e6
+
+    * A failed run leaves the list short, so the sum fails and no figure is
+    * printed. The results are unset after use to avoid printing stale ones.
+    let isc_pa = ($currents[1] + $currents[2] + $currents[3] + $currents[4]) / 4 * 1e12
+    let conversion_uv = isc_pa / $g0 * 1e-6
     if $frequency = 10e3
       echo conversion_{$index}_uv = $&conversion_uv
       if $index = 1
         set qs_conversion = $&conversion_uv
       end
     else
-      let isc_pa = $total / 2 * 1e12
       echo isc_{$index}_pa = $&isc_pa
       echo rf_conversion_{$index}_uv = $&conversion_uv
       if $index = 1
@@ -163,6 +162,7 @@ foreach amplitude 2m 5m 10m
         set small = $swing
       end
     end
+    unlet isc_pa conversion_uv
   end
 end
 rusage trantime

@@ -56,7 +56,7 @@ VSS    Metal1   bottom rail          body and substrate tie
 4 Performance
 =============
 
-The rectifier bench measures one extracted stage. The conductance and the diode's square-law coefficient come from operating points at plus and minus 2 mV. The section capacitance is the node's capacitance plus the anode's, from a 1 kHz analysis. The coupling is the 433 MHz swing of a ladder node over RF_IN, with the next stage's anode on the node. The conversion is the rectified short-circuit current over g0, averaged over the stage driven from the anode side and from the cathode side with the coupled swing. The figures come from ``signoff run signoff/leaves.toml`` at 27 C on the leaves extracted by Magic.
+The rectifier bench measures one extracted stage. The conductance and the diode's square-law coefficient come from operating points at plus and minus 2 mV. The section capacitance is the node's capacitance plus the anode's, from a 1 kHz analysis. The coupling is the 433 MHz swing of a ladder node over RF_IN, with the next stage's anode on the node. The conversion is the rectified short-circuit current over g0 at 10 kHz, averaged over the stage driven from the anode side and from the cathode side with the coupled swing. The figures come from ``signoff run signoff/leaves.toml`` at 27 C on the leaves extracted by Magic.
 
 ============================================  =======  =======  =======  =====
 figure                                        tt       ss       ff       unit
@@ -70,11 +70,11 @@ largest stage count within 0.2 ms             11       5        20
 coupling of RF_IN to a node                   0.744    0.760    0.726
 diode ideality, swing at the anode            1.49     1.49     1.48
 diode ideality, swing at the cathode          1.07     1.06     1.08
-conversion at 2 mV on RF_IN                   17.1     18.1     16.3     uV
+conversion at 2 mV on RF_IN                   17.1     18.0     16.3     uV
 conversion at 5 mV on RF_IN                   107      113      102      uV
-conversion at 10 mV on RF_IN                  430      453      409      uV
+conversion at 10 mV on RF_IN                  430      452      409      uV
 square law A^2 / (4 n V_T) at 2 mV            17.1     18.0     16.3     uV
-conversion over the square law                1.000    1.003    0.999
+conversion over the square law                1.000    1.000    1.000
 ============================================  =======  =======  =======  =====
 
 At ss the largest ladder that settles within 0.2 ms has 5 stages, with a time constant of 184 us. Six stages take 265 us. The two sides of the diode rectify differently because a swing at the source also moves the body bias, so a swing at the cathode rectifies with an ideality near 1 and a swing at the anode with about 1.5. Averaged over a ladder the stage behaves as a diode of ideality 1.25, close to the n of 1.2 that the square law of the plan assumes.
@@ -82,4 +82,23 @@ At ss the largest ladder that settles within 0.2 ms has 5 stages, with a time co
 5 Simulation
 ============
 
-The conversion figures are quasi-static. Each case runs 60 cycles at 10 kHz and averages the last 20, and they agree with the square law from the same diode's I-V curvature within 0.5 %. The same cases at 433 MHz, extrapolated to zero step from 512 and 1024 points a cycle, give a higher short-circuit current (0.30, 0.18 and 0.78 pA at 2 mV for tt, ss and ff, 1.8, 4.9 and 1.2 times the quasi-static figure). The excess grows with the displacement current against the rectified current, and a built-in ngspice junction diode with 5 fF of depletion capacitance, driven alone, shows the same excess: 0.083 pA at 433 MHz against 0.0374 pA at 10 kHz and from its own square law (``make junction-average``). It is therefore taken to be an error of the transient average and not of the device. The bench prints the 433 MHz figures (``isc_N_pa``, ``rf_conversion_N_uv``, ``rf_excess``), and no row holds them.
+Every conversion figure is the rectified short-circuit current, taken as the charge through the cathode source between cycles 20 and 40 of a transient at 64 points a cycle and divided by the window. At 433 MHz, 2 mV on RF_IN and tt the node capacitance carries 0.12 uA of displacement current against about 0.2 pA of rectified current, and a small error in the displacement charge at the window ends swamps the result. Each case is therefore run at plus and minus the swing and the two currents are averaged, because the displacement charge changes sign with the swing and the rectified charge does not. A single run is not enough. At ss the cathode side reads -0.025 pA at the positive swing and 0.113 pA at the negative one, and their mean is 0.044 pA.
+
+The bench runs at reltol = 1e-6 and abstol = 1e-18. At reltol = 1e-4 the 433 MHz conversion comes out 64 % low at tt. At reltol = 1e-7, or at 32 points a cycle, it moves by less than 0.1 % at every corner.
+
+The 433 MHz figures are given in the following table. They come from ``signoff run signoff/leaves.toml`` on the extracted leaves, like those of section 4.
+
+==============================================  =======  =======  =======  =====
+figure at 433 MHz                               tt       ss       ff       unit
+==============================================  =======  =======  =======  =====
+short-circuit current at 2 mV on RF_IN          0.171    0.0375   0.668    pA
+short-circuit current at 5 mV on RF_IN          1.07     0.235    4.18     pA
+short-circuit current at 10 mV on RF_IN         4.29     0.942    16.8     pA
+conversion at 2 mV on RF_IN                     17.1     18.0     16.3     uV
+conversion at 10 mV on RF_IN                    430      452      409      uV
+conversion at 2 mV over the 10 kHz conversion   1.000    0.999    1.000
+==============================================  =======  =======  =======  =====
+
+The 433 MHz conversion equals the 10 kHz conversion within 0.1 % at every swing and corner, and the design row ``rf_conversion`` holds their ratio at 2 mV between 0.9 and 1.1. Note that the extraction holds no wire resistance and that the kit's PSP model of the diode is quasi-static. The ratio therefore checks the transient method, and it does not bound a loss of conversion at 433 MHz in silicon.
+
+A built-in ngspice junction diode with 5 fF of depletion capacitance, driven alone with 1.5 mV, is checked in the same way against its square law, which gives 0.0374 pA at any frequency (``make junction-average``). The mean of both swings reads 0.0374 pA at 10 kHz and at 433 MHz, at 32 and at 64 points a cycle, while the positive swing alone reads 0.0270 pA at 433 MHz.

@@ -2,9 +2,11 @@
 # test_rectifier_bench.py  Tests of the rectifier bench on stand-in stages
 # ============================================================================
 
+import tomllib
+
 import pytest
 
-from benchrun import run
+from benchrun import ROOT, run
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +54,51 @@ def test_five_stages_just_outside(tmp_path):
     assert figures["largest_stages"] == 4
 
 
+# --------------------------------------------------------- RF conversion ---
+@pytest.fixture(scope="module")
+def depletion(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("depletion"), "rectifier", "rectifier_stage",
+               "rectifier_depletion.spice")
+
+
+def rf_row():
+    config = tomllib.loads((ROOT / "signoff/leaves.toml").read_text())
+    return next(row for row in config["spec"] if row["figure"] == "rectifier.rf_excess")
+
+
+def assert_rf_equals_quasi_static(figures):
+    for index in (1, 2, 3):
+        rf = figures[f"rf_conversion_{index}_uv"]
+        assert rf == pytest.approx(figures[f"conversion_{index}_uv"], rel=2e-3)
+        assert figures[f"isc_{index}_pa"] == pytest.approx(rf * figures["g0_ns"] * 1e-3, rel=1e-4)
+    assert figures["rf_excess"] == pytest.approx(1, abs=2e-3)
+
+
+def test_rf_conversion_without_depletion_capacitance(fast):
+    code, figures, log = fast
+    assert_rf_equals_quasi_static(figures)
+
+
+def test_rf_conversion_with_depletion_capacitance(depletion):
+    code, figures, log = depletion
+    assert code == 0, log
+    assert_rf_equals_quasi_static(figures)
+
+
+@pytest.mark.parametrize("case, ratio, inside", [
+    ("rectifier_rf_loss_inside.spice", 0.91, True),
+    ("rectifier_rf_loss_outside.spice", 0.89, False),
+    ("rectifier_rf_gain_inside.spice", 1.09, True),
+    ("rectifier_rf_gain_outside.spice", 1.11, False),
+])
+def test_rf_excess_against_the_row(tmp_path, case, ratio, inside):
+    code, figures, log = run(tmp_path, "rectifier", "rectifier_stage", case)
+    assert code == 0, log
+    row = rf_row()
+    assert figures["rf_excess"] == pytest.approx(ratio, rel=5e-3)
+    assert (row["min"] <= figures["rf_excess"] <= row["max"]) == inside
+
+
 # ------------------------------------------------------------ bad inputs ---
 def test_reversed_diode_converts_downwards(tmp_path):
     code, figures, log = run(tmp_path, "rectifier", "rectifier_stage", "rectifier_reversed.spice")
@@ -68,3 +115,17 @@ def test_missing_cell_prints_no_figure(tmp_path):
 def test_garbled_cell_prints_no_figure(tmp_path):
     code, figures, log = run(tmp_path, "rectifier", "rectifier_stage", "garbled.spice")
     assert "g0_ns" not in figures
+
+
+@pytest.mark.parametrize("case", ["absent.spice", "garbled.spice"])
+def test_bad_cell_prints_no_rf_figure(tmp_path, case):
+    code, figures, log = run(tmp_path, "rectifier", "rectifier_stage", case)
+    assert not {"isc_1_pa", "rf_conversion_1_uv", "rf_excess"} & figures.keys()
+
+
+def test_window_past_the_run_prints_no_conversion(tmp_path):
+    code, figures, log = run(tmp_path, "rectifier", "rectifier_stage", "rectifier_fast.spice",
+                             edits=[("let stop = 41 * period", "let stop = 39 * period")])
+    assert "g0_ns" in figures
+    missing = ("isc_1_pa", "rf_conversion_1_uv", "conversion_1_uv", "conversion_ratio", "rf_excess")
+    assert not set(missing) & figures.keys()
