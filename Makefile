@@ -15,12 +15,12 @@ MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
 LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage guard_ring_p \
           guard_ring_n dstage_single dstage_offset
 CELLS  := $(LEAVES) guard_ring_p_wide guard_ring_n_wide abutment_row
-TILES  := vcdl_5 vcdl_10 vcdl_pair_5 vcdl_pair_10
+TILES  := vcdl_5 vcdl_10 vcdl_pair_5 vcdl_pair_10 detector_4 detector_20
 MAGS   := $(CELLS:%=build/mag/%.mag) $(TILES:%=build/mag/%.mag)
 
 # ----------------------------------------------------------------- targets ---
 .PHONY: all layouts signoff test own-tests checks stage-tolerance stage-cpu tile-solver switch-leakage rectifier-choice \
-        junction-average pd-tolerance ring-leakage clean
+        junction-average pd-tolerance ring-leakage detector-transient clean
 
 all: layouts signoff
 
@@ -67,8 +67,8 @@ build/mag/abutment_row.mag: tests/cases/abutment_row.tcl build/mag/dstage_pair.m
 # ------------------------------------------------------------------ tiles ---
 # tile CELL,TILER,PARAMETERS: the tiler writes the layout and the netlist
 define tile
-build/mag/$(1).mag build/tiles/$(1).spice &: tilers/$(2).tcl tilers/vcdl.tcl leaves/dstage_pair.tcl \
-        magic/draw.tcl magic/project.magicrc $$(LEAVES:%=build/mag/%.mag)
+build/mag/$(1).mag build/tiles/$(1).spice &: tilers/$(2).tcl tilers/tile.tcl tilers/vcdl.tcl \
+        leaves/dstage_pair.tcl magic/draw.tcl magic/project.magicrc $$(LEAVES:%=build/mag/%.mag)
 	@mkdir -p build/log
 	TILE=$(1) TILE_ARGS="$(3)" $$(MAGIC) tilers/$(2).tcl </dev/null >build/log/$(1).magic.log 2>&1 \
 	    || { cat build/log/$(1).magic.log; exit 1; }
@@ -83,12 +83,17 @@ $(eval $(call tile,vcdl_10,vcdl,10))
 $(eval $(call tile,vcdl_pair_5,vcdl_pair,5 1))
 $(eval $(call tile,vcdl_pair_10,vcdl_pair,10 2))
 
+# the core's detector, the largest even count that settles at ss, and the
+# tiler's default
+$(eval $(call tile,detector_4,detector,4))
+$(eval $(call tile,detector_20,detector,20))
+
 signoff: layouts
 	signoff run signoff/leaves.toml
 	signoff run signoff/tiles.toml
 
 own-tests: layouts
-	python3 -m pytest -q tests
+	python3 -m pytest -q -rxX tests
 
 test: layouts own-tests checks signoff
 
@@ -252,6 +257,24 @@ junction-average:
 	$(call study,junction_average)
 	@cp benches/junction_average.sp build/study/junction_average/
 	@cd build/study/junction_average && ngspice -b junction_average.sp 2>&1 | grep 'Hz:'
+
+# Direct 433 MHz transient of the extracted four-stage detector at tt, with
+# V_ED open, beside the detector bench's conversion at the same amplitude.
+# signoff sim writes the extracted cells and exits 1 where a row misses,
+# which the study does not judge.
+DETECTOR_RUN := build/signoff/tiles.sim.detector/spec/detector/tt
+
+detector-transient: layouts
+	$(call study,detector_transient)
+	@signoff sim signoff/tiles.toml detector --corner tt --samples 0 >build/study/detector_transient/sim.log 2>&1 || true
+	@test -s $(DETECTOR_RUN)/cells.spice || { cat build/study/detector_transient/sim.log; exit 1; }
+	@cp $(DETECTOR_RUN)/cells.spice build/study/detector_transient/
+	@{ head -1 benches/detector_transient.sp; sed -n '2,/^\.include cells\.spice/p' $(DETECTOR_RUN)/run.sp; \
+	    tail -n +2 benches/detector_transient.sp | grep -v -E '^\.(lib|include|param vdd)'; } \
+	    >build/study/detector_transient/run.sp
+	@cd build/study/detector_transient && ngspice -b run.sp >run.log 2>&1
+	@grep -E '^(ved_settled_mv|ved_final_mv|rise_mv|settling_left_pct|settled_us) = ' build/study/detector_transient/run.log
+	@grep -E '^conversion_2_mv = ' $(DETECTOR_RUN)/run.log
 
 # Junction leakage of the isolated well of either NMOS ring, which no
 # extraction holds, from the kit's isolbox model

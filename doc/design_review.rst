@@ -49,7 +49,7 @@ The plan was reviewed before any design work. Each finding below is given with i
      - Zero-bias rectifier sections settle in 9 to 260 us each, and a 20-section ladder in 3.6 to 165 ms against 0.2 ms.
      - high
      - The rectifier device is chosen for conductance per femtofarad, and the core takes the largest stage count that settles at ss.
-     - The rectifier bench on the extracted ``rectifier_stage`` at tt, ss and ff: rows ``detector_settling`` (a 4-stage ladder within 200 us), ``rectifier_coupling`` and ``square_law_check`` of ``signoff/leaves.toml``. A plain ``sg13_lv_nmos`` of 1 um length gives the most conductance per femtofarad at ss (``make rectifier-choice``). The section time constant is 18.4 us at ss, so the largest ladder within 0.2 ms has 5 stages (184 us) and 20 stages take 2.9 ms (``signoff run signoff/leaves.toml``). The detector bench with its pole and the 4-stage RF transient are not built.
+     - The rectifier bench on the extracted ``rectifier_stage`` at tt, ss and ff: rows ``detector_settling`` (a 4-stage ladder within 200 us), ``rectifier_coupling`` and ``square_law_check`` of ``signoff/leaves.toml``. A plain ``sg13_lv_nmos`` of 1 um length gives the most conductance per femtofarad at ss (``make rectifier-choice``). The section time constant is 18.4 us at ss, so the largest ladder within 0.2 ms has 5 stages (184 us) and 20 stages take 2.9 ms (``signoff run signoff/leaves.toml``). The detector bench on the extracted ``detector_4`` and ``detector_20``, each loaded by the VCDL1 branch of an extracted pair, gives a time constant of 34.2, 162.6 and 8.23 us at tt, ss and ff for four stages and 570 to 2863 us for twenty (``signoff run signoff/tiles.toml``). Rows ``detector_settling`` and ``detector_settling_supply`` hold four stages under 200 us at every corner and at 0.35 V and 0.5 V, where ss and 0.5 V gives 176 us. The 4-stage RF transient at tt settles to within 0.5 % of the bench's conversion (``make detector-transient``, outside CI).
    * - R7
      - At 0.56 CPU-seconds a clock for one 20-stage line, twelve loop runs need 2.8 CPU-hours.
      - high
@@ -144,12 +144,17 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The bias rails lie at the bottom of the cell between VSS shields, over a VSS Metal1 plate, and no signal crosses them. Each switching net now couples less than 0.005 fF into either rail, and the extracted gain at ss and 0.35 V is 1.82 and 1.81 %/mV for the two lines (``signoff run signoff/leaves.toml``).
      - Rows ``tuning_sense_supply`` and ``tuning_sense_supply_vcdl2`` (at least 0.5 %/mV at 0.35 V and 0.5 V) and ``pair_offset`` (within 0.5 %) of ``signoff/leaves.toml``, after extraction at tt, ss and ff.
    * - D3
-     - The rectified current of a zero-bias stage at 433 MHz is a fraction of a picoampere under about 100 pA of displacement current. Averaged over whole RF cycles, it drifts with the time step, and even extrapolated to zero step it reads 1.8, 4.9 and 1.2 times the quasi-static value at tt, ss and ff for 2 mV on RF_IN. A built-in junction diode driven alone shows the same excess, 0.083 pA against 0.0374 pA (``make junction-average``).
+     - The rectified current of a zero-bias stage at 433 MHz is a fraction of a picoampere under about 0.1 uA of displacement current. The first rectifier bench averaged it over whole RF cycles at ``reltol=1e-4``, and even extrapolated to zero step it read 1.8, 4.9 and 1.2 times the quasi-static value at tt, ss and ff for 2 mV on RF_IN. A built-in junction diode driven alone read 0.083 pA against 0.0374 pA. Both errors came from the method. At that tolerance the average moves with the step, and ``meas`` snaps or interpolates the window ends, where the displacement charge is thousands of times the rectified charge.
      - medium
-     - The rectifier bench takes its conversion figures from the same cases at 10 kHz, which match the square law of the diode's own I-V curvature within 0.5 %, and prints the 433 MHz figures beside them without a row. The detector bench must use the same reference, or an open-circuit transient long enough to settle.
-     - Row ``square_law_check`` of ``signoff/leaves.toml``, with ``rf_excess`` printed at tt, ss and ff. The detector bench is not built.
+     - Every 433 MHz average runs at ``reltol=1e-6`` and ``abstol=1e-18``, and each case runs at plus and minus the swing, whose mean cancels the displacement charge at the window ends. The rectifier stage then gives its quasi-static figures within 0.1 % at tt, ss and ff, and the junction diode 0.0374 pA (``signoff run signoff/leaves.toml``, ``make junction-average``). The detector bench measures the short-circuit current of the ladder in the same way.
+     - Row ``rf_conversion`` of ``signoff/leaves.toml`` (433 MHz over 10 kHz conversion from 0.9 to 1.1) and row ``detector_rf_step`` of ``signoff/tiles.toml`` (the ladder's current at 64 over 32 points a cycle within 1 %), at tt, ss and ff. The detector's conversion is compared once with a direct 433 MHz transient of the extracted ``detector_4`` (``make detector-transient``, outside CI).
    * - D4
      - In the extracted VCDL pair the interleaved lines couple. At tt the gain of VCDL2 from V_CAL alone reads 1.75 %/mV against 1.62 %/mV for VCDL1 from V_ED alone, while the schematic gives 1.69 and 1.70 %/mV (``signoff sim signoff/tiles.toml tile --schematic --corner tt``). Stepping both inputs together hid the difference.
      - medium
      - The tile bench steps each input alone and prints the movement of the other path (``cross_1_pct``, ``cross_2_pct``). The sizing code must take K and the gains from the extracted tile, not from the stage bench.
      - The tile bench at every corner and supply (``signoff run signoff/tiles.toml``), and the fault ``branch_inputs_swapped``, which the separate steps make visible. The sizing code is not built.
+   * - D5
+     - The detector bench first took the ladder's short-circuit current as the mean of the currents through its two held ends. A held end sees the whole swing of its coupled neighbour, but an uncoupled inner node follows its neighbours by 5.8 % of RF_IN, so the inner diodes rectify less. The four-stage conversion read 7 to 10 % high against a settled ladder and a direct 433 MHz transient, and the ladder factor below puts twenty stages about 16 % high.
+     - low
+     - The bench scales the end currents by the ladder factor, the mean square swing across the diodes of the open, loaded ladder over that across the held end diodes, from ``.ac`` at 433 MHz (0.90 to 0.92 for four stages, 0.85 to 0.87 for twenty).
+     - The direct 433 MHz transient of the extracted ``detector_4`` at tt, whose extrapolated final value of 0.992 mV lies 0.5 % under the bench's 0.997 mV (``make detector-transient``, outside CI), and the tests of the ladder factor on stand-in ladders with and without capacitors across the diodes.

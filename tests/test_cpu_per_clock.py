@@ -33,20 +33,16 @@ def test_small_positive_time():
 
 
 # ------------------------------------------------------------- bad logs ---
-@pytest.mark.parametrize("name", [
-    "zero_clocks.txt",
-    "half_clock.txt",
-    "falling_time.txt",
-    "count_missing.txt",
-    "garbled_time.txt",
-    "garbled_clocks.txt",
-    "empty_time.txt",
-    "no_time.txt",
-    "zero_time.txt",
+@pytest.mark.parametrize("measure, name", [
+    *(("cpu_per_clock", name) for name in (
+        "zero_clocks.txt", "half_clock.txt", "falling_time.txt", "count_missing.txt", "garbled_time.txt",
+        "garbled_clocks.txt", "empty_time.txt", "no_time.txt", "zero_time.txt")),
+    *(("cpu_total", name) for name in (
+        "total_falling.txt", "total_zero.txt", "total_garbled.txt", "total_no_time.txt", "empty_time.txt")),
 ])
-def test_bad_log_fails(name):
+def test_bad_log_fails(measure, name):
     with pytest.raises(cpu_per_clock.LogError):
-        cpu_per_clock.cpu_per_clock(read(name))
+        getattr(cpu_per_clock, measure)(read(name))
 
 
 # ----------------------------------------------------------- as a script ---
@@ -76,5 +72,41 @@ def test_script_fails_on_missing_log(tmp_path):
 
 def test_script_fails_on_garbled_log():
     done = run(str(CASES / "garbled_time.txt"))
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+# --------------------------------------------------- benches without clock ---
+def test_total_is_the_last_cumulative_time():
+    assert cpu_per_clock.cpu_total(read("total_runs.txt")) == pytest.approx(2.5)
+
+
+def test_total_ignores_clock_counts():
+    assert cpu_per_clock.cpu_total(read("two_runs.txt")) == pytest.approx(3.0)
+
+
+# a time that stays level and a tiny positive time pass, just short of the
+# limits that the next two cases pass
+@pytest.mark.parametrize("name, value", [("total_equal.txt", 1.2), ("total_tiny.txt", 1e-6)])
+def test_total_at_its_limits(name, value):
+    assert cpu_per_clock.cpu_total(read(name)) == pytest.approx(value)
+
+
+def test_script_prints_total():
+    done = run("--total", str(CASES / "total_runs.txt"))
+    assert done.returncode == 0
+    assert done.stdout.strip() == "cpu_s = 2.5"
+
+
+def test_script_total_reads_signoff_folder(tmp_path):
+    (tmp_path / "run.log").write_text(read("total_runs.txt"))
+    done = run("--total", env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0
+    assert done.stdout.strip() == "cpu_s = 2.5"
+
+
+@pytest.mark.parametrize("name", ["total_falling.txt", "total_garbled.txt", "total_no_time.txt"])
+def test_script_total_fails_on_bad_log(name):
+    done = run("--total", str(CASES / name))
     assert done.returncode != 0
     assert done.stdout == ""

@@ -11,7 +11,8 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LEAVES = ["dstage_pair", "dstage_dummy", "dstage_single", "dstage_offset", "vcdl_branch"]
+LEAVES = ["dstage_pair", "dstage_dummy", "dstage_single", "dstage_offset", "vcdl_branch",
+          "rectifier_stage"]
 
 
 def tile(tmp_path, tiler, cell, arguments):
@@ -69,11 +70,30 @@ def test_pair_places_what_its_netlist_holds(tmp_path, arguments, offset_leaf, of
     assert "DRC errors in Magic: 0" in result.stdout
 
 
+@pytest.mark.parametrize("stages", [2, 6])
+def test_detector_places_what_its_netlist_holds(tmp_path, stages):
+    result, mag, spice = tile(tmp_path, "detector", "ladder", str(stages))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert leaves_of_layout(mag) == {"rectifier_stage": stages}
+    assert leaves_of_netlist(spice) == {"rectifier_stage": stages}
+    assert "DRC errors in Magic: 0" in result.stdout
+
+
+def test_detector_ladder_and_coupling(tmp_path):
+    result, mag, spice = tile(tmp_path, "detector", "ladder", "4")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line.split() for line in spice.read_text().splitlines() if line.startswith("XS")]
+    assert [line[1:5] for line in lines] == [["VREF", "N1", "RF_IN", "VSS"], ["N1", "N2", "VSS", "VSS"],
+                                             ["N2", "N3", "RF_IN", "VSS"], ["N3", "VED", "VSS", "VSS"]]
+    assert ".subckt ladder RF_IN VED VREF VSS" in spice.read_text()
+
+
 # ------------------------------------------------------ bad parameters ---
 @pytest.mark.parametrize("tiler, arguments", [
     ("vcdl", "0"), ("vcdl", "2.5"), ("vcdl", "five"), ("vcdl", ""),
     ("vcdl_pair", "3 0"), ("vcdl_pair", "0 1"), ("vcdl_pair", "3"),
     ("vcdl_pair", "3 1 dstage_wide"),
+    ("detector", "0"), ("detector", "3"), ("detector", "5"), ("detector", "4.0"), ("detector", ""),
 ])
 def test_bad_parameters_write_nothing(tmp_path, tiler, arguments):
     result, mag, spice = tile(tmp_path, tiler, "bad", arguments)

@@ -10,3 +10,5 @@ C1  TOP BOT
 D1  IN
 .subckt vcdl_pair_5 LAUNCH END1 END2 VED VCAL VDD VSS
 B1  VSS R1  i =
+.subckt detector_4 RF_IN VED VREF VSS
+XS1 VREF N1 RF_IN

@@ -1,0 +1,11 @@
+* ============================================================================
+* detector_load.spice  Stand-in VCDL pair as the detector's load
+* ============================================================================
+
+* Only VED is used: 20 fF and 0.5 pA of gate current into the node
+.subckt vcdl_pair_5 LAUNCH END1 END2 VED VCAL VDD VSS
+CL  VED  VSS  20f
+IL  VSS  VED  0.5p
+R1  END1 VSS  1meg
+R2  END2 VSS  1meg
+.ends vcdl_pair_5

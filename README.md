@@ -20,7 +20,7 @@ The configurations are listed in the following table.
 | configuration | content |
 |---|---|
 | `signoff/leaves.toml` | the leaf cells, a short abutted row of them and their benches, at the corners tt, ss and ff |
-| `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction, and the tile bench on the core's VCDL pair |
+| `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction, the tile bench on the core's VCDL pair and the detector bench on both detectors |
 | `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
 
 Both runs end in `SIGNOFF OPEN` today. The leaves fail only the LVS of the four guard-ring cells, under a `tool:` row, and the tiles fail only their unmet design rows `balance_spread` and `pair_cost`.
@@ -39,7 +39,7 @@ The build needs the tools below. All of them except the Python packages are part
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` |
 | Tcl, GNU Make, rsync, patch | painters and the build |
 | Python 3 with pytest and klayout | post scripts of the benches, the own layout checks and their tests; `PYTHON_EXE` names the Python that runs the kit's LVS deck, python3 where it is not set |
-| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `tile-solver`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`, `ring-leakage`) |
+| GNU time, bc | the studies that run outside CI (`make stage-tolerance`, `stage-cpu`, `tile-solver`, `switch-leakage`, `rectifier-choice`, `junction-average`, `pd-tolerance`, `ring-leakage`, `detector-transient`) |
 
 ## 4 Repository
 
