@@ -154,7 +154,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The tile bench steps each input alone and prints the movement of the other path (``cross_1_pct``, ``cross_2_pct``). The sizing code must take K and the gains from the extracted tile, not from the stage bench.
      - The tile bench at every corner and supply (``signoff run signoff/tiles.toml``), and the fault ``branch_inputs_swapped``, which the separate steps make visible. The sizing code is not built.
    * - D5
-     - The detector bench first took the ladder's short-circuit current as the mean of the currents through its two held ends. A held end sees the whole swing of its coupled neighbour, but an uncoupled inner node follows its neighbours by 5.8 % of RF_IN, so the inner diodes rectify less. The four-stage conversion read 7 to 10 % high against a settled ladder and a direct 433 MHz transient, and the ladder factor below puts twenty stages about 16 % high.
+     - The detector bench first took the ladder's short-circuit current as the mean of the currents through its two held ends. A held end sees the whole swing of its coupled neighbour, but an uncoupled inner node follows its neighbours by 5.8 % of RF_IN (a one-off ``.ac`` probe of the schematic ladder at tt), so the inner diodes rectify less. The four-stage conversion read 7 to 10 % high against a settled ladder and a direct 433 MHz transient, and the ladder factor below puts twenty stages about 16 % high.
      - low
      - The bench scales the end currents by the ladder factor, the mean square swing across the diodes of the open, loaded ladder over that across the held end diodes, from ``.ac`` at 433 MHz (0.90 to 0.92 for four stages, 0.85 to 0.87 for twenty).
      - The direct 433 MHz transient of the extracted ``detector_4`` at tt, whose extrapolated final value of 0.992 mV lies 0.5 % under the bench's 0.997 mV (``make detector-transient``, outside CI), and the tests of the ladder factor on stand-in ladders with and without capacitors across the diodes.

@@ -106,7 +106,7 @@ The bench costs 19 to 22 CPU-seconds at each corner and supply, nearly all of it
 
 The rectified currents are femtoamperes to picoamperes under tens of nanoamperes of 433 MHz displacement current, and the bench measures them as the rectifier bench does (datasheet of the rectifier stage, section 5). VREF and V_ED are held at 0 V. Each amplitude runs 41 cycles at 32 points a cycle, once with the carrier and once with it inverted, at reltol = 1e-6 and abstol = 1e-18. The charge through each end is read at cycles 20 and 40, and the mean of both runs cancels the displacement charge at the window ends. Over 20 cycles the inner nodes move by microvolts, so each end carries the rectified current of its own end diode. With the alternating coupling the first diode sees the swing at its cathode and the last at its anode. Row ``detector_rf_step`` holds the current at 64 points a cycle within 1 % of the figure at 32.
 
-The mean of the two end currents reads high on its own. A held end sees the whole swing of its coupled neighbour, while an inner diode loses the few percent of the swing that reach its uncoupled node (5.8 % of RF_IN on the schematic at tt, and 2.7 % at the open V_ED). A diode rectifies the square of the swing across it, so the bench scales the end currents by the ladder factor, the mean square swing across the diodes of the open, loaded ladder over that across the two held end diodes, both from ``.ac`` at 433 MHz. The factor is 0.90 to 0.92 for four stages and 0.85 to 0.87 for twenty. Four schematic stages held at both ends until the ladder settled gave 6.4 % less current than the unscaled ends at tt, where the factor of the held ladder, 0.929, predicts 7.1 %.
+The mean of the two end currents reads high on its own. A held end sees the whole swing of its coupled neighbour, while an inner diode loses the few percent of the swing that reach its uncoupled node (5.8 % of RF_IN on the schematic at tt, and 2.7 % at the open V_ED). A diode rectifies the square of the swing across it, so the bench scales the end currents by the ladder factor, the mean square swing across the diodes of the open, loaded ladder over that across the two held end diodes, both from ``.ac`` at 433 MHz. The factor is 0.90 to 0.92 for four stages and 0.85 to 0.87 for twenty. Four schematic stages held at both ends until the ladder settled gave 6.4 % less current than the unscaled ends at tt, where the factor of the held ladder, 0.929, predicts 7.1 %. The swings above, that settled run and the factor of 0.929 come from one-off probes of the schematic ladder at tt, which no project script repeats.
 
 The transients run without the loads, which hold some 85 % of the nodes. V_ED is held there, and a load only adds its own gate current, which bypasses the sense source.
 
