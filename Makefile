@@ -15,7 +15,8 @@ MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
 LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage guard_ring_p \
           guard_ring_n dstage_single dstage_offset
 CELLS  := $(LEAVES) guard_ring_p_wide guard_ring_n_wide abutment_row
-TILES  := vcdl_5 vcdl_10 vcdl_pair_5 vcdl_pair_10 detector_4 detector_20
+TILES  := vcdl_5 vcdl_10 vcdl_pair_5 vcdl_pair_10 detector_4 detector_20 cap_array_11x11 cap_array_5x6 \
+          vcdl_5_ring_p cap_array_5x6_ring_n
 MAGS   := $(CELLS:%=build/mag/%.mag) $(TILES:%=build/mag/%.mag)
 
 # ----------------------------------------------------------------- targets ---
@@ -65,10 +66,16 @@ build/mag/abutment_row.mag: tests/cases/abutment_row.tcl build/mag/dstage_pair.m
 	$(call paint,abutment_row)
 
 # ------------------------------------------------------------------ tiles ---
-# tile CELL,TILER,PARAMETERS: the tiler writes the layout and the netlist
+# contents CELL: what a ring around a built cell waits for
+contents = leaves/guard_ring.tcl build/mag/$(1).mag \
+           $(if $(filter $(1),$(TILES)),build/tiles/$(1).spice,leaves/$(1).spice)
+
+# tile CELL,TILER,PARAMETERS: the tiler writes the layout and the netlist.
+# The ring tiler's first parameter is its contents.
 define tile
 build/mag/$(1).mag build/tiles/$(1).spice &: tilers/$(2).tcl tilers/tile.tcl tilers/vcdl.tcl \
-        leaves/dstage_pair.tcl magic/draw.tcl magic/project.magicrc $$(LEAVES:%=build/mag/%.mag)
+        leaves/dstage_pair.tcl magic/draw.tcl magic/project.magicrc $$(LEAVES:%=build/mag/%.mag) \
+        $(if $(filter ring_wrap,$(2)),$(call contents,$(firstword $(3))))
 	@mkdir -p build/log
 	TILE=$(1) TILE_ARGS="$(3)" $$(MAGIC) tilers/$(2).tcl </dev/null >build/log/$(1).magic.log 2>&1 \
 	    || { cat build/log/$(1).magic.log; exit 1; }
@@ -87,6 +94,16 @@ $(eval $(call tile,vcdl_pair_10,vcdl_pair,10 2))
 # tiler's default
 $(eval $(call tile,detector_4,detector,4))
 $(eval $(call tile,detector_20,detector,20))
+
+# the integrator's C_s and C_H within the area budget, and a small array
+# with C_s on both sides of its channel
+$(eval $(call tile,cap_array_11x11,cap_array,11 11 1))
+$(eval $(call tile,cap_array_5x6,cap_array,5 6 2))
+
+# the core's VCDL in an N-tap ring and the small array in an isolated P-tap
+# ring, each at the least clearance of its kind
+$(eval $(call tile,vcdl_5_ring_p,ring_wrap,vcdl_5 p 1.80))
+$(eval $(call tile,cap_array_5x6_ring_n,ring_wrap,cap_array_5x6 n 0.60))
 
 signoff: layouts
 	signoff run signoff/leaves.toml
@@ -131,7 +148,7 @@ build/guard_rings/%.ok: build/gds/%.gds checks/guard_rings.py checks/guard_rings
 # Every cell's result is printed before a failure stops the build
 checks: layouts
 	@$(MAKE) --no-print-directory -k -j4 $(CELLS:%=build/klayout_lvs/%.ok) $(TILES:%=build/klayout_lvs/%.ok) \
-	    $(CELLS:%=build/guard_rings/%.ok)
+	    $(CELLS:%=build/guard_rings/%.ok) $(TILES:%=build/guard_rings/%.ok)
 
 # ------------------------------------------------------ studies outside CI ---
 # study NAME: a run folder under build/study with the kit's start-up file

@@ -9,7 +9,7 @@ Own Layout Checks
 1 Scope
 =======
 
-Two acceptance checks are not made by ``signoff``: the kit's KLayout LVS deck on every layout, and a check that finds every guard ring and shield. Both run from ``make checks``, which ``make test`` calls, on the GDS that Magic writes from each built ``.mag`` into ``build/gds/``. Every leaf, both wide rings and the abutment row are checked. A failure that a row of ``signoff/pending`` covers (key ``checks:CHECK:CELL``) is printed as open. A pass under such a row fails the build until the row is removed, and any other failure fails it at once.
+Two acceptance checks are not made by ``signoff``: the kit's KLayout LVS deck on every layout, and a check that finds every guard ring and shield. Both run from ``make checks``, which ``make test`` calls, on the GDS that Magic writes from each built ``.mag`` into ``build/gds/``. Every leaf, both wide rings, the abutment row and every tile are checked. A failure that a row of ``signoff/pending`` covers (key ``checks:CHECK:CELL``) is printed as open. A pass under such a row fails the build until the row is removed, and any other failure fails it at once.
 
 2 KLayout LVS
 =============
@@ -57,7 +57,7 @@ cell                   kind                  net    box (um)
 ``rectifier_stage``    unshielded MIM        none   3.79 0.90 7.89 5.00
 =====================  ====================  =====  =======================================
 
-The wide rings give the same items on their larger boxes. The rectifier stage's coupling capacitor has no shield by design, and the stage is not listed. The boxes agree with the offsets that the ring painter draws, which a test holds.
+The wide rings give the same items on their larger boxes. The rectifier stage's coupling capacitor has no shield by design, and the stage is not listed. The boxes agree with the offsets that the ring painter draws, which a test holds. The rings of the wrapped tiles are listed as well (Guard-Ring Wrapper Tiles: Datasheet, section 6), and so are the shields of the capacitor arrays, one for each MiM.
 
 The check has the following known blind spots:
 

@@ -23,35 +23,39 @@ Row = collections.namedtuple("Row", "kind net tie isolation layer box")
 
 # layout cases: script in tests/cases/rings and its settings
 LAYOUTS = {
-    "guard_ring_p":      ("leaf", {"RING_CELL": "guard_ring_p"}),
-    "guard_ring_p_wide": ("leaf", {"RING_CELL": "guard_ring_p_wide"}),
-    "guard_ring_n":      ("leaf", {"RING_CELL": "guard_ring_n"}),
-    "guard_ring_n_wide": ("leaf", {"RING_CELL": "guard_ring_n_wide"}),
-    "cap_unit":          ("leaf", {"RING_CELL": "cap_unit"}),
-    "rectifier_stage":   ("leaf", {"RING_CELL": "rectifier_stage"}),
-    "ring_cut":          ("ring_cut", {}),
-    "ring_erased":       ("ring_erased", {}),
-    "ntap_deleted":      ("ntap_deleted", {}),
-    "ntap_uncontacted":  ("ntap_uncontacted", {}),
-    "ring_label":        ("ring_label", {}),
-    "ring_short":        ("ring_short", {}),
-    "label_apart":       ("label_apart", {}),
-    "label_up_via":      ("label_up", {"RING_VIA": "yes"}),
-    "label_up_bare":     ("label_up", {"RING_VIA": "no"}),
-    "ring_double":       ("ring_double", {}),
-    "nbulay_notch":      ("nbulay_notch", {}),
-    "notch_left":        ("n_pair", {"RING_ORDER": "notch_left"}),
-    "notch_right":       ("n_pair", {"RING_ORDER": "notch_right"}),
-    "narrow_first":      ("p_pair", {"RING_ORDER": "narrow_first"}),
-    "wide_first":        ("p_pair", {"RING_ORDER": "wide_first"}),
-    "shield_missing":    ("shield_missing", {}),
-    "bare_left":         ("cap_pair", {"RING_ORDER": "bare_left"}),
-    "bare_right":        ("cap_pair", {"RING_ORDER": "bare_right"}),
-    "covers_VSS_VDD":    ("cap_covers", {"RING_LOWER": "VSS", "RING_UPPER": "VDD"}),
-    "covers_VDD_VSS":    ("cap_covers", {"RING_LOWER": "VDD", "RING_UPPER": "VSS"}),
-    "covers_VSS_GND":    ("cap_covers", {"RING_LOWER": "VSS", "RING_UPPER": "GND"}),
-    "covers_GND_VSS":    ("cap_covers", {"RING_LOWER": "GND", "RING_UPPER": "VSS"}),
-    "covers_VDD_VDD":    ("cap_covers", {"RING_LOWER": "VDD", "RING_UPPER": "VDD"}),
+    "guard_ring_p":             ("leaf", {"RING_CELL": "guard_ring_p"}),
+    "guard_ring_p_wide":        ("leaf", {"RING_CELL": "guard_ring_p_wide"}),
+    "guard_ring_n":             ("leaf", {"RING_CELL": "guard_ring_n"}),
+    "guard_ring_n_wide":        ("leaf", {"RING_CELL": "guard_ring_n_wide"}),
+    "cap_unit":                 ("leaf", {"RING_CELL": "cap_unit"}),
+    "rectifier_stage":          ("leaf", {"RING_CELL": "rectifier_stage"}),
+    "ring_cut":                 ("ring_cut", {}),
+    "ring_erased":              ("ring_erased", {}),
+    "ntap_deleted":             ("ntap_deleted", {}),
+    "ntap_uncontacted":         ("ntap_uncontacted", {}),
+    "ring_label":               ("ring_label", {}),
+    "ring_short":               ("ring_short", {}),
+    "label_apart":              ("label_apart", {}),
+    "label_up_via":             ("label_up", {"RING_VIA": "yes"}),
+    "label_up_bare":            ("label_up", {"RING_VIA": "no"}),
+    "ring_double":              ("ring_double", {}),
+    "nbulay_notch":             ("nbulay_notch", {}),
+    "notch_left":               ("n_pair", {"RING_ORDER": "notch_left"}),
+    "notch_right":              ("n_pair", {"RING_ORDER": "notch_right"}),
+    "narrow_first":             ("p_pair", {"RING_ORDER": "narrow_first"}),
+    "wide_first":               ("p_pair", {"RING_ORDER": "wide_first"}),
+    "shield_missing":           ("shield_missing", {}),
+    "bare_left":                ("cap_pair", {"RING_ORDER": "bare_left"}),
+    "bare_right":               ("cap_pair", {"RING_ORDER": "bare_right"}),
+    "covers_VSS_VDD":           ("cap_covers", {"RING_LOWER": "VSS", "RING_UPPER": "VDD"}),
+    "covers_VDD_VSS":           ("cap_covers", {"RING_LOWER": "VDD", "RING_UPPER": "VSS"}),
+    "covers_VSS_GND":           ("cap_covers", {"RING_LOWER": "VSS", "RING_UPPER": "GND"}),
+    "covers_GND_VSS":           ("cap_covers", {"RING_LOWER": "GND", "RING_UPPER": "VSS"}),
+    "covers_VDD_VDD":           ("cap_covers", {"RING_LOWER": "VDD", "RING_UPPER": "VDD"}),
+    "vcdl_5_ring_p":            ("leaf", {"RING_CELL": "vcdl_5_ring_p"}),
+    "vcdl_5_ring_p_cut":        ("wrap_cut", {"RING_CELL": "vcdl_5_ring_p", "RING_KIND": "p"}),
+    "cap_array_5x6_ring_n":     ("leaf", {"RING_CELL": "cap_array_5x6_ring_n"}),
+    "cap_array_5x6_ring_n_cut": ("wrap_cut", {"RING_CELL": "cap_array_5x6_ring_n", "RING_KIND": "n"}),
 }
 
 
@@ -232,6 +236,34 @@ def test_isolation_lost_with_nbulay_notch(layouts):
     ptap = [row for row in rows(output) if row.kind.startswith("ptap")]
     assert [(row.kind, row.isolation) for row in ptap] == [("ptap_ring", "not_isolated")]
     assert "miss ptap_ring_isolated VSS: 0 found, 1 expected" in output
+
+
+# ----------------------------------------------------------- wrapped tiles ---
+# Rings of the ring tiler's outputs, each found whole and missed once a
+# short piece of every tap is cut out of one side
+WRAPPED = {
+    "vcdl_5_ring_p":        [("ntap_ring", "VDD")],
+    "cap_array_5x6_ring_n": [("ntap_ring", "VDD"), ("ptap_ring_isolated", "VSS")],
+}
+
+
+@pytest.mark.parametrize("cell", WRAPPED)
+def test_wrapped_ring_found(layouts, cell):
+    code, output = check(layout(layouts, cell))
+    assert code == 0, output
+    rings = [(row.kind, row.net) for row in rows(output) if "ring" in row.kind]
+    assert rings == WRAPPED[cell], output
+    assert verdict(output).startswith(f"GUARD RINGS PASS {cell}: expectations held"), output
+
+
+@pytest.mark.parametrize("cell", WRAPPED)
+def test_wrapped_ring_cut_open(layouts, cell):
+    code, output = check(layout(layouts, f"{cell}_cut"))
+    assert code == 1, output
+    assert [row for row in rows(output) if "ring" in row.kind] == [], output
+    for kind, net in WRAPPED[cell]:
+        assert f"miss {kind} {net}: 0 found, 1 expected" in output
+    assert verdict(output).startswith(f"GUARD RINGS FAIL {cell}:"), output
 
 
 # ------------------------------------------------- several rings, both orders ---

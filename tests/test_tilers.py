@@ -1,5 +1,5 @@
 # ============================================================================
-# test_tilers.py  Tests of the VCDL tilers' placements and parameters
+# test_tilers.py  Tests of the tilers' placements and parameters
 # ============================================================================
 
 import collections
@@ -12,7 +12,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEAVES = ["dstage_pair", "dstage_dummy", "dstage_single", "dstage_offset", "vcdl_branch",
-          "rectifier_stage"]
+          "rectifier_stage", "cap_unit"]
 
 
 def tile(tmp_path, tiler, cell, arguments):
@@ -88,12 +88,42 @@ def test_detector_ladder_and_coupling(tmp_path):
     assert ".subckt ladder RF_IN VED VREF VSS" in spice.read_text()
 
 
+# Placements are written row by row from the bottom left, so a unit's
+# place in the netlist gives its column and row
+@pytest.mark.parametrize("rows, columns, split", [(5, 5, 1), (5, 6, 2), (6, 5, 2), (7, 7, 3)])
+def test_cap_array_is_common_centroid(tmp_path, rows, columns, split):
+    result, mag, spice = tile(tmp_path, "cap_array", "array", f"{rows} {columns} {split}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "DRC errors in Magic: 0" in result.stdout
+    assert leaves_of_layout(mag) == {"cap_unit": rows * columns}
+    assert ".subckt array S H BOT VSS" in spice.read_text()
+
+    places = collections.defaultdict(list)
+    lines = [line.split() for line in spice.read_text().splitlines() if line.startswith("X")]
+    for index, line in enumerate(lines):
+        places[line[1]].append((index % columns, index // columns))
+        assert line[2:5] == ["BOT", "VSS", "cap_unit"]
+    inner = (rows - 2) * (columns - 2)
+    assert len(places["S"]) == split
+    assert len(places["H"]) == inner - split
+    assert len(places["BOT"]) == rows * columns - inner
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    for net in ("S", "H"):
+        mean = tuple(sum(axis) / len(places[net]) for axis in zip(*places[net]))
+        assert mean == pytest.approx(centre), net
+    edge = {(j, i) for j, i in places["BOT"]}
+    assert all(j in (0, columns - 1) or i in (0, rows - 1) for j, i in edge)
+
+
 # ------------------------------------------------------ bad parameters ---
 @pytest.mark.parametrize("tiler, arguments", [
     ("vcdl", "0"), ("vcdl", "2.5"), ("vcdl", "five"), ("vcdl", ""),
     ("vcdl_pair", "3 0"), ("vcdl_pair", "0 1"), ("vcdl_pair", "3"),
     ("vcdl_pair", "3 1 dstage_wide"),
     ("detector", "0"), ("detector", "3"), ("detector", "5"), ("detector", "4.0"), ("detector", ""),
+    ("cap_array", "4 5 1"), ("cap_array", "5 4 1"), ("cap_array", "5 5 0"), ("cap_array", "5 6 1"),
+    ("cap_array", "6 5 1"), ("cap_array", "5 5 2"), ("cap_array", "7 7 5"), ("cap_array", "5 5 9"),
+    ("cap_array", "5 5"), ("cap_array", "5 5 one"),
 ])
 def test_bad_parameters_write_nothing(tmp_path, tiler, arguments):
     result, mag, spice = tile(tmp_path, tiler, "bad", arguments)
@@ -107,3 +137,68 @@ def test_missing_settings_write_nothing(tmp_path, cell, arguments):
     result, mag, spice = tile(tmp_path, "vcdl", cell, arguments)
     assert result.returncode != 0
     assert not (tmp_path / "build/tiles").exists()
+
+
+# ------------------------------------------------------------ ring wrapper ---
+def wrap(tmp_path, arguments):
+    """The ring tiler around a built leaf, which it finds with its netlist."""
+    (tmp_path / "leaves").symlink_to(ROOT / "leaves")
+    return tile(tmp_path, "ring_wrap", "wrapped", arguments)
+
+
+def port_labels(path):
+    """Name and port index of every label, in the order of the file."""
+    return re.findall(r"^[rf]label \S+ .* (\S+)\nport (\d+) ", path.read_text(), re.M)
+
+
+@pytest.mark.parametrize("kind, ties", [("p", ["VDD"]), ("n", ["VSS", "VDD"])])
+def test_wrapper_keeps_the_contents_ports(tmp_path, kind, ties):
+    result, mag, spice = wrap(tmp_path, f"rectifier_stage {kind}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "DRC errors in Magic: 0" in result.stdout
+    assert leaves_of_layout(mag) == {"rectifier_stage": 1}
+    assert leaves_of_netlist(spice) == {"rectifier_stage": 1}
+
+    # contents' ports, then the ties, with VSS once though labelled twice
+    contents = ["IN", "OUT", "CB", "VSS"]
+    ports = contents + [tie for tie in ties if tie not in contents]
+    text = spice.read_text()
+    assert f".subckt wrapped {' '.join(ports)}\n" in text
+    assert "XC IN OUT CB VSS rectifier_stage\n" in text
+    assert ".include ../../leaves/rectifier_stage.spice\n" in text
+
+    labels = port_labels(mag)
+    assert [name for name, _ in labels] == contents + ties
+    indices = {}
+    for name, index in labels:
+        assert indices.setdefault(name, index) == index, labels
+    assert [indices[name] for name in ports] == [str(number) for number in range(1, len(ports) + 1)]
+
+
+@pytest.mark.parametrize("arguments", [
+    "rectifier_stage q 1.8", "rectifier_stage p -0.1", "rectifier_stage p wide",
+    "rectifier_stage p 0.62", "rectifier_stage p 1.795", "rectifier_stage n 0.595",
+    "rectifier_stage n 0.5", "absent p 1.8", "rectifier_stage", "",
+])
+def test_wrapper_refuses_bad_parameters(tmp_path, arguments):
+    result, mag, spice = wrap(tmp_path, arguments)
+    assert result.returncode != 0
+    assert not mag.exists()
+    assert not spice.exists()
+
+
+# A copy of the leaf's layout named orphan, with no netlist or with one
+# whose ports are in another order
+@pytest.mark.parametrize("netlist", [None, ".subckt orphan IN OUT VSS CB\n.ends orphan\n"])
+def test_wrapper_refuses_contents_unlike_their_netlist(tmp_path, netlist):
+    mags = tmp_path / "build/mag"
+    mags.mkdir(parents=True)
+    text = (ROOT / "build/mag/rectifier_stage.mag").read_text()
+    (mags / "orphan.mag").write_text(text)
+    if netlist is not None:
+        (tmp_path / "build/tiles").mkdir()
+        (tmp_path / "build/tiles/orphan.spice").write_text(netlist)
+    result, mag, spice = wrap(tmp_path, "orphan n")
+    assert result.returncode != 0
+    assert not mag.exists()
+    assert not spice.exists()

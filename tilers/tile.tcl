@@ -40,8 +40,9 @@ proc tile::via {type x y} {
 }
 
 # -------------------------------------------------------------- netlists ---
-# The header names the tiler in tile::generator
-proc tile::write_netlist {cell title ports} {
+# The header names the tiler in tile::generator. INCLUDES are further
+# netlists, written as given after those of the placed leaves.
+proc tile::write_netlist {cell title ports {includes {}}} {
     variable lines
     variable cells
     variable generator
@@ -55,6 +56,9 @@ proc tile::write_netlist {cell title ports} {
     puts $out ""
     foreach leaf $cells {
         puts $out ".include ../../leaves/$leaf.spice"
+    }
+    foreach path $includes {
+        puts $out ".include $path"
     }
     puts $out ""
     puts $out ".subckt $cell [join $ports]"

@@ -20,7 +20,7 @@ The configurations are listed in the following table.
 | configuration | content |
 |---|---|
 | `signoff/leaves.toml` | the leaf cells, a short abutted row of them and their benches, at the corners tt, ss and ff |
-| `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction, the tile bench on the core's VCDL pair and the detector bench on both detectors |
+| `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction (capacitance only on the capacitor arrays), the tile bench on the core's VCDL pair, the detector bench on both detectors and the capacitor-array bench on both arrays |
 | `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
 
 Both runs end in `SIGNOFF OPEN` today. The leaves fail only the LVS of the four guard-ring cells, under a `tool:` row, and the tiles fail only their unmet design rows `balance_spread` and `pair_cost`.
