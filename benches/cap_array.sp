@@ -4,8 +4,8 @@
 .include ../build/tiles/cap_array_5x6.spice
 
 * ---------------------------------------------------------------- arrays ---
-* Every plate has its own source, so one run gives a row of the
-* capacitance matrix: the driven plate's total and what reaches each other.
+* Every plate has its own source, so that the currents of the grounded
+* plates give the capacitances between them
 vs      s      0  dc 0 ac 0
 vh      h      0  dc 0 ac 0
 vb      b      0  dc 0 ac 0

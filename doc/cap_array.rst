@@ -109,4 +109,4 @@ With a step ratio of 0.0138 an up share from a V_CAL of 0.1 to 0.2 V moves V_CAL
 
 Both arrays are clean in DRC, LVS and extraction in ``signoff run signoff/tiles.toml``, where the rows ``cap_array_hand_s``, ``cap_array_hand_h``, ``cap_array_hand_s_small`` and ``cap_array_hand_h_small`` hold each capacitor within 10 % of its units at every corner, and ``share_spread`` holds the spread of a under 1 %. The arrays are extracted with capacitance only, because Magic's resistance extraction can fail on cells without a MOS. The kit's KLayout LVS deck matches both (``make checks``), the shorted dummies included, and the guard-ring and shield check finds one Metal1 shield on VSS under every MiM.
 
-The bench reads the extracted netlist exactly. On ``cap_array_5x6`` at tt, C_s equals two units of 54.96 fF plus the 2.84 fF of wiring that Magic puts between S and BOT, and C_H ten units plus 16.98 fF. The quadrature run gave the same figures to five digits as a first version of the bench that drove each plate in its own run. The tests of the bench (``tests/test_cap_array_bench.py``) use stand-in arrays of known, unequal capacitances with C_s below C_H in one and above it in the other, and a missing or garbled netlist. The tiler's tests (``tests/test_tilers.py``) hold the centroid of both capacitors at the array's centre for four sizes and refuse every parameter just past its range.
+The bench reads the extracted netlist exactly. On ``cap_array_5x6`` at tt, C_s equals two units of 54.96 fF plus the 2.84 fF of wiring that Magic puts between S and BOT, and C_H ten units plus 16.98 fF. A first version of the bench, which drove each plate in its own run on the same extracted netlists at tt, gave the same figures to five digits. That run was made once and is not repeated by a project script. The tests of the bench (``tests/test_cap_array_bench.py``) use stand-in arrays of known, unequal capacitances with C_s below C_H in one and above it in the other, and a missing or garbled netlist. The tiler's tests (``tests/test_tilers.py``) hold the centroid of both capacitors at the array's centre for four sizes and refuse every parameter just past its range.
