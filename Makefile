@@ -21,7 +21,7 @@ MAGS   := $(CELLS:%=build/mag/%.mag) $(TILES:%=build/mag/%.mag)
 
 # ----------------------------------------------------------------- targets ---
 .PHONY: all layouts signoff test own-tests checks stage-tolerance stage-cpu tile-solver switch-leakage rectifier-choice \
-        junction-average pd-tolerance ring-leakage detector-transient clean
+        junction-average pd-tolerance ring-leakage detector-transient cost-fit cost-check clean
 
 all: layouts signoff
 
@@ -240,6 +240,29 @@ tile-solver: layouts
 	                | sed 's/.*= */ /'; done | tr -d '\n')"; \
 	    done <build/study/tile_solver/cases; \
 	done
+
+# Cost model of one transient iteration, from the worst of three whole
+# sign-off runs of the tiles. Each run is kept whatever its verdict,
+# because a stale model fails rows while the logs still serve the fit.
+COST_STUDY := build/study/cost_fit
+
+# whole_run NAME: one whole run of signoff/tiles.toml, its spec folder kept
+define whole_run
+	@mkdir -p $(COST_STUDY)
+	signoff run signoff/tiles.toml >$(COST_STUDY)/$(1).log 2>&1 || true
+	@rm -rf $(COST_STUDY)/$(1) && cp -r build/signoff/tiles/spec $(COST_STUDY)/$(1)
+endef
+
+cost-fit: layouts
+	$(call whole_run,run1)
+	$(call whole_run,run2)
+	$(call whole_run,run3)
+	python3 benches/cost_fit.py fit --write benches/cost_model.toml $(COST_STUDY)/run1 $(COST_STUDY)/run2 $(COST_STUDY)/run3
+
+# predicted against measured seconds in one more whole run
+cost-check: layouts
+	$(call whole_run,check)
+	python3 benches/cost_fit.py check $(COST_STUDY)/check $(COST_STUDY)/run1
 
 # Off-switch leakage of the integrator, at two corners and two temperatures
 switch-leakage:

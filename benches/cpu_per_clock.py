@@ -41,18 +41,25 @@ def last_time(times):
     return times[-1]
 
 
+def take_clocks(line, clocks):
+    """Add the count of a 'NAME_clocks = N' line; False for any other."""
+    match = CLOCKS.match(line)
+    if not match:
+        return False
+    if not CLOCK_COUNT.match(match[2]):
+        raise LogError(f"unparsed clock count: {line.strip()}")
+    count = float(match[2])
+    if count != int(count) or count < 1:
+        raise LogError(f"clock count is not a whole positive number: {line.strip()}")
+    clocks.append(int(count))
+    return True
+
+
 def cpu_per_clock(text):
     times, clocks = [], []
     for line in text.splitlines():
-        if take_time(line, times):
-            continue
-        if match := CLOCKS.match(line):
-            if not CLOCK_COUNT.match(match[2]):
-                raise LogError(f"unparsed clock count: {line.strip()}")
-            count = float(match[2])
-            if count != int(count) or count < 1:
-                raise LogError(f"clock count is not a whole positive number: {line.strip()}")
-            clocks.append(int(count))
+        if not take_time(line, times):
+            take_clocks(line, clocks)
     if times and len(times) != len(clocks):
         raise LogError(f"{len(times)} transient times but {len(clocks)} clock counts")
     return last_time(times) / sum(clocks)

@@ -40,7 +40,8 @@ set tstep = 1u
 
 * ------------------------------------------------ both tuning inputs at 0 V
 tran $tstep 505u
-rusage trantime
+rusage trantime traniter accept equations
+inventory
 echo tile_clocks = 1
 let half = 0.5 * v(vdd)[0]
 set half = $&half
@@ -60,7 +61,7 @@ set d2 = $&delay_2_us
 * shows as a gain near zero, and the other path shows the crosstalk.
 alter vved dc = 3m
 tran $tstep 505u
-rusage trantime
+rusage trantime traniter accept equations
 echo tile_clocks = 1
 meas tran t_launch_ved when v(launch)=$half rise=1
 meas tran t_end1_ved when v(end1)=$half rise=1
@@ -75,7 +76,7 @@ set d1_up = $&d1_up
 alter vved dc = 0
 alter vvcal dc = 3m
 tran $tstep 505u
-rusage trantime
+rusage trantime traniter accept equations
 echo tile_clocks = 1
 meas tran t_launch_cal when v(launch)=$half rise=1
 meas tran t_end1_cal when v(end1)=$half rise=1
@@ -118,7 +119,7 @@ repeat 6
     set f_old = $f_new
     set v_new = $&v_next
     tran $tstep 505u
-    rusage trantime
+    rusage trantime traniter accept equations
     echo tile_clocks = 1
     meas tran t_launch_s when v(launch)=$half rise=1
     meas tran t_end1_s when v(end1)=$half rise=1

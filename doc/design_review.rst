@@ -109,7 +109,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The CI table left out the fault runs and assumed a cost per clock that the extracted lines alone already reach, so the whole CI came to about 430 CPU-minutes.
      - high
      - A budget of 1.5 CPU-seconds a clock for the core and 550 clocks a run, the fault runs in the table, an mc bench that judges each sample at the two window edges only, and the cost of the lines and of the logic measured before the core is assembled.
-     - ``cpu_s_per_clock`` of the tile bench at every corner and supply, with the row ``pair_cost`` at 2 s, half of the core's 4 s (``signoff/tiles.toml``, unmet and listed in ``signoff/pending``), and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
+     - The row ``pair_cost`` of ``signoff/tiles.toml`` at 2 s a clock, half of the core's 4 s, on the cost predicted from the tile bench's solver counts (R21), unmet at 3.33 to 3.56 s and listed in ``signoff/pending``, and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
    * - R12
      - The hold-leakage rule covered one counting period at ff. The step measurement holds V_CAL for several periods, the tuned gate of the VCDL2 branch gives 0.66 pA at tt and 2.2 pA at ff into C_H, and at ss and 0.35 V a counting period lasts about 162 ms.
      - high
@@ -158,3 +158,33 @@ The plan's second review read its budgets by hand calculation once the extracted
      - low
      - The bench scales the end currents by the ladder factor, the mean square swing across the diodes of the open, loaded ladder over that across the held end diodes, from ``.ac`` at 433 MHz (0.90 to 0.92 for four stages, 0.85 to 0.87 for twenty).
      - The direct 433 MHz transient of the extracted ``detector_4`` at tt, whose extrapolated final value of 0.992 mV lies 0.5 % under the bench's 0.997 mV (``make detector-transient``, outside CI), and the tests of the ladder factor on stand-in ladders with and without capacitors across the diodes.
+
+5 Findings of the Plan's Fourth Review
+======================================
+
+The plan's fourth review read the integrator's area and the cost rows by hand calculation after the capacitor-array and wrapper tilers were signed off, and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - A cost limit in transient iterations alone, over a fixed cost an iteration, let a landing that doubles the extracted nodes keep its iteration count and pass, while 6900 clocks at 8 s need 115 minutes on 8 cores.
+     - high
+     - The CPU seconds of one iteration are a linear function of circuit equations and MOS devices, fitted on the schematic and extracted ``vcdl_pair_5`` and ``vcdl_pair_10``. A cost row holds the seconds a clock predicted from its own run's counts, and a run outside the fitted equations, MOS devices or solver options gets no figure, so the row fails.
+     - Row ``pair_cost`` of ``signoff/tiles.toml`` on ``cost_s_per_clock`` (3.33 to 3.56 s at tt, ss and ff, unmet against 2 s and listed in ``signoff/pending``) and row ``cost_fit_current``, which fails when a circuit of the fit changes. The tests of ``benches/solver_cost.py`` and ``benches/cost_fit.py`` hold runs one equation or one MOS device outside the fitted range, other solver options, a log without ``rusage`` counts and garbled counts. The fit and its four circuits are given in the datasheet of the VCDL tiles, section 8.
+   * - R22
+     - A unit cost taken on a quiet machine under-states CI. The pair read 4.4 s a clock alone and up to 7.0 s in a loaded sign-off run, which turns 460 CPU-minutes into about 92 minutes of wall time.
+     - high
+     - The model is fitted on the worst of three whole runs of ``signoff/tiles.toml``, which load the machine as CI does, with each circuit's seconds an iteration averaged over its run folders within a run.
+     - ``make cost-fit`` (three whole runs, outside CI) wrote ``benches/cost_model.toml``: 2.146 us an equation and 1.851 us a MOS device. In a later whole run (``make cost-check``) the prediction for the pair lay within 0.95 to 1.05 of the measured seconds at tt, ss and ff. The other circuits of the fit read 0.84 to 1.33, and ``schematic_10`` at ff lies outside the study's bounds of 0.7 to 1.3. The measured ``cpu_s_per_clock`` stays printed and gates nothing.
+   * - R23
+     - A fine step sized to a share ratio of about 0.006 gives about 0.72 mV referred to V_ED at K = 0.35 and V_CAL 0.31 V below VDD, over the ripple budget r, because the drawn step ratio runs 10 % above the share ratio.
+     - medium
+     - The bound is stated on the drawn step ratio at the worst K and lock point.
+     - The integrator bench's fine step referred to V_ED at every corner and supply: not built.

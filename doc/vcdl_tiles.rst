@@ -110,17 +110,16 @@ The 1.5 um stage is the smallest offset of these that keeps 2.5 sigma_b, with 0.
 5 Unmet Rows
 ============
 
-Two design rows of ``signoff/tiles.toml`` are missed by the drawn pair, so ``signoff run signoff/tiles.toml`` ends in SIGNOFF OPEN. Both stand in ``signoff/pending`` with the figures below, which come from that run unless the table says otherwise. The mismatch samples use fixed seeds, so sigma_ln repeats exactly, while the cost moves with the load on the machine.
+Two design rows of ``signoff/tiles.toml`` are missed by the drawn pair, so ``signoff run signoff/tiles.toml`` ends in SIGNOFF OPEN. Both stand in ``signoff/pending`` with the figures below, which come from that run. The mismatch samples use fixed seeds and the cost row is computed from solver counts, so both figures repeat from run to run on the same extracted netlist. The extraction itself can differ between runs of one tree, which moves the cost by up to 0.2 % (section 8).
 
-==================  ================================================  ============  ============
-row                 figure and run                                    limit         measured
-==================  ================================================  ============  ============
-``balance_spread``  sigma_ln over 40 samples at tt                    at most 0.05  0.0756
-``pair_cost``       CPU seconds a clock at tt, ss and ff, four runs   at most 2     3.70 to 5.49
-``pair_cost``       the same at tt, run alone (``make tile-solver``)  at most 2     4.39 to 4.54
-==================  ================================================  ============  ============
+==================  ====================================================  ============  ============
+row                 figure and run                                        limit         value
+==================  ====================================================  ============  ============
+``balance_spread``  sigma_ln over 40 samples at tt                        at most 0.05  0.0756
+``pair_cost``       CPU seconds a clock predicted at tt, ss and ff        at most 2     3.33 to 3.56
+==================  ====================================================  ============  ============
 
-The limit of ``balance_spread`` is the spread that lets the three inequalities of the calibration range hold together for m = 5 slow edges. The limit of ``pair_cost`` is half of the 4 CPU-seconds a clock that the CI budget gives the whole core. The sign-off run reads the cost higher than a run alone, because its runs share eight cores.
+The limit of ``balance_spread`` is the spread that lets the three inequalities of the calibration range hold together for m = 5 slow edges. The limit of ``pair_cost`` is half of the 4 CPU-seconds a clock that the CI budget gives the whole core. The row holds the CPU seconds a clock that the cost model of section 8 predicts from the run's own transient iterations, equations and MOS devices, never the measured seconds, which move with the load on the machine. Those are still printed as ``cpu_s_per_clock`` and read 2.50 to 3.56 s in the three runs of the fit, and 4.39 to 4.54 s at tt with the deck alone on the machine (``make tile-solver``).
 
 6 Findings
 ==========
@@ -129,7 +128,7 @@ The calibration range bounded in delay cannot hold with the present leaves. It n
 
 The balance point spreads across corners far more than the shift of a widened VCDL2 starving NMOS. At 0.4 V it runs from 11.27 mV at ss to 21.75 mV at ff, so V_CAL(11) must lie at or above 32.7 mV, 17.9 mV of V_CAL above the balance at tt (15.0 mV referred to V_ED). A widened NMOS moves the balance by at most 6.9 mV referred to V_ED, so at tt it cannot push the balance above V_CAL(11), and the widened-NMOS faults would stay uncaught. This is finding R9 in a new form and is reported to the sizing code and the loop.
 
-The pair alone costs about 4.5 CPU-seconds a clock at tt (section 7), more than the 4 s that the CI budget gives the whole core.
+The pair alone costs 3.33 to 3.56 CPU-seconds a clock by the cost model (section 8), close to the 4 s that the CI budget gives the whole core.
 
 7 Simulation
 ============
@@ -157,4 +156,49 @@ reltol=1e-4 trtol=1 klu               0.5u  +0.10       -1.7       5.67-5.84    
 
 With no cap, or a cap of 2 us, every setting put the delay at ss and 0.35 V up to 3 % off or the gain up to 99 %, ``reltol=1e-5`` included. The cheapest settings within 0.5 % of the delay and 3 % of the gain at both points are ``reltol=1e-4 trtol=1`` and ``reltol=1e-3 trtol=1 chgtol=1e-16``, each with KLU and the 1 us cap, and their costs lie within the scatter between runs. The bench keeps ``reltol=1e-4``, the tolerance of the stage bench. The stage bench takes the same settings. The phase-detector and rectifier benches keep the tighter tolerances of their own studies, because their figures are nanosecond offsets and femtoampere currents rather than delays and gains.
 
-Before the study the bench cost 4.56 to 4.84 CPU-seconds a clock at tt, at ``reltol=1e-4 trtol=1`` without KLU and cap, and its gain at ss and 0.35 V was 22 % off. After it the bench costs 4.39 to 4.54 s at tt and 3.71 to 4.05 s at ss and 0.35 V. The cap undoes the saving of KLU. A sign-off run prints ``cpu_s_per_clock`` at every corner and supply, and there it reads higher, because up to 49 runs share eight cores.
+Before the study the bench cost 4.56 to 4.84 CPU-seconds a clock at tt, at ``reltol=1e-4 trtol=1`` without KLU and cap, and its gain at ss and 0.35 V was 22 % off. After it the bench costs 4.39 to 4.54 s at tt and 3.71 to 4.05 s at ss and 0.35 V. The cap undoes the saving of KLU. A sign-off run prints ``cpu_s_per_clock`` at every corner and supply, beside the solver counts of section 8.
+
+8 Cost Model
+============
+
+A cost row holds the CPU seconds a clock that the cost model predicts from the run's own solver counts, because the measured seconds of one deck move by a factor of two with the load on the machine. After every transient the tile bench runs ngspice's ``rusage`` for the cumulative transient time, transient iterations, accepted time points and circuit equations, and once ``inventory``, whose ``PSP103VA`` count is the number of MOS devices. Its post script ``benches/solver_cost.py`` prints the figures below from the run's log and deck.
+
+========================  ====================================================================  =============
+figure                    meaning                                                               row
+========================  ====================================================================  =============
+``cost_s_per_clock``      iterations a clock times the model's seconds an iteration             ``pair_cost``
+``cpu_s_per_clock``       measured transient CPU seconds a clock                                none
+``iterations_per_clock``  transient iterations a clock                                          none
+``points_per_clock``      accepted time points a clock                                          none
+``equations``             circuit equations                                                     none
+``mos_devices``           MOS devices                                                           none
+``s_per_iteration``       measured transient CPU seconds an iteration                           none
+``cost_over_measured``    predicted over measured seconds a clock                               none
+========================  ====================================================================  =============
+
+The model gives the CPU seconds of one transient iteration as a E + b M, with E the circuit equations, M the MOS devices, and a and b at least 0. It is fitted on the relative error of four circuits, each run at the tile bench's solver options (``klu``, ``reltol=1e-4``, ``trtol=1``). The tile bench measures the extracted ``vcdl_pair_5`` in all its 49 run folders. The cost-fit bench (``benches/cost_fit.py``) runs the tile bench's first clock on the other three at tt, ss and ff. Within one sign-off run a circuit's seconds an iteration are averaged over its run folders, because the folders of one run differ by up to 1.8 times with the moment at which each ran, and the worst of three whole runs is kept. ``make cost-fit`` makes the three runs and writes ``benches/cost_model.toml`` with the fit, its circuits and its runs. The runs must be runs in which every bench completes: three earlier runs without a model, in which every tile run failed in its post script, were 16 to 40 % slower an iteration in their worst run and were set aside.
+
+The fit of ``make cost-fit`` on this tree gives the circuits below, with the worst run's mean and the fitted value in milliseconds an iteration.
+
+================  =========================================  =========  ===  =====  ======  =====
+circuit           netlist                                    equations  MOS  worst  fitted  error
+================  =========================================  =========  ===  =====  ======  =====
+``schematic_5``   ``vcdl_pair_5`` from the tiler             289        79   0.776  0.766   -1 %
+``extracted_5``   ``vcdl_pair_5`` after RC extraction        552        79   1.235  1.331   +8 %
+``schematic_10``  ``vcdl_pair_10`` from the tiler            487        134  1.276  1.293   +1 %
+``extracted_10``  ``vcdl_pair_10`` after RC extraction       919        134  2.450  2.220   -9 %
+================  =========================================  =========  ===  =====  ======  =====
+
+The coefficients are a = 2.146 us an equation and b = 1.851 us a MOS device. The fitted range is 289 to 919 equations and 79 to 134 MOS devices at exactly those solver options. A run outside it gets no ``cost_s_per_clock``, and its row fails with the reason in the post log, until the model is fitted again. Row ``cost_fit_current`` fails when a circuit of the fit no longer has the equations, MOS devices or solver options that the model records, so a change to either pair or to the bench's options asks for a new fit. Most of the cost an iteration follows the equations: of the 0.766 ms fitted for ``schematic_5``, 0.620 ms is the equations' term. A fit through the three runs without a model left no cost for the MOS devices at all.
+
+On the extracted ``vcdl_pair_5`` the model predicts the costs below. A later whole run (``make cost-check``) measured the seconds in the same table, with the iterations of its own extraction.
+
+======  ==================  ==============  =========  ========  =====
+corner  iterations a clock  points a clock  predicted  measured  ratio
+======  ==================  ==============  =========  ========  =====
+tt      2558.4              747.8           3.404 s    3.366 s   1.009
+ss      2507.6              710.6           3.337 s    3.495 s   0.953
+ff      2673.8              762.8           3.558 s    3.398 s   1.049
+======  ==================  ==============  =========  ========  =====
+
+In the same run the other three circuits read from 0.835 to 1.330 of their predicted seconds at the three corners, and ``schematic_10`` at ff lies just outside the bounds of 0.7 to 1.3 that ``make cost-check`` holds, so that study ends in a failure. Each of those circuits is measured once a corner, while the pair is measured over five clocks. The three runs of the fit gave the same counts to the last digit for every circuit. The later run extracted END1 of both pairs with the two taps of the last offset stage's output inverter exchanged, a Magic resistance extraction that differs between sign-off runs of one tree, and its counts differ by up to 0.2 % (2553 against 2558.4 iterations a clock at tt), so the predicted cost moved from 3.404 to 3.397 s at tt. The extracted ``vcdl_pair_10`` came out in three versions over the six runs of both fits, with up to 6 iterations a clock between them. The simulator gave equal counts wherever the extracted netlist was the same.

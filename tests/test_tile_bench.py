@@ -3,10 +3,16 @@
 # ============================================================================
 
 import math
+import pathlib
+import sys
 
 import pytest
 
 from benchrun import run
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import solver_cost  # noqa: E402
 
 INCLUDE = ".include ../build/tiles/vcdl_pair_5.spice"
 # the stand-in's end adds about 10 ns to each path (tile_standin.spice)
@@ -61,6 +67,15 @@ def test_balance_by_search_and_by_hand(known):
 def test_cost_counts_every_clock(known):
     code, figures, log = known
     assert log.count("tile_clocks = 1") == 3 + figures["search_steps"]
+
+
+def test_solver_counts_cover_every_clock(known):
+    code, figures, log = known
+    counts = solver_cost.read_counts(log)
+    assert counts.clocks == 3 + figures["search_steps"]
+    # the bench's four loads are the stand-in's only MOS devices
+    assert counts.mos == 4
+    assert counts.iterations > counts.points > 0
 
 
 def test_each_input_moves_its_own_path_only(known):
