@@ -182,7 +182,7 @@ The plan's fourth review read the integrator's area and the cost rows by hand ca
      - A unit cost taken on a quiet machine under-states CI. The pair read 4.4 s a clock alone and up to 7.0 s in a loaded sign-off run, which turns 460 CPU-minutes into about 92 minutes of wall time.
      - high
      - The model is fitted on the worst of three whole runs of ``signoff/tiles.toml``, which load the machine as CI does, with each circuit's seconds an iteration averaged over its run folders within a run.
-     - ``make cost-fit`` (three whole runs, outside CI) wrote ``benches/cost_model.toml``: 2.146 us an equation and 1.851 us a MOS device. In two later whole runs, one of ``make cost-check`` and one in ``.ci/run``, the prediction for the pair lay within 0.85 to 1.05 of the measured seconds at tt, ss and ff. The other circuits of the fit read 0.67 to 1.38, outside the study's bounds of 0.7 to 1.3 in both runs. The measured ``cpu_s_per_clock`` stays printed and gates nothing.
+     - ``make cost-fit`` (three whole runs, outside CI) wrote ``benches/cost_model.toml``: 2.146 us an equation and 1.851 us a MOS device. In three later whole runs, one of ``make cost-check`` and two in ``.ci/run``, the prediction for the pair lay within 0.77 to 1.05 of the measured seconds at tt, ss and ff. The other circuits of the fit read 0.63 to 1.38, outside the study's bounds of 0.7 to 1.3 in every run. The measured ``cpu_s_per_clock`` stays printed and gates nothing.
    * - R23
      - A fine step sized to a share ratio of about 0.006 gives about 0.72 mV referred to V_ED at K = 0.35 and V_CAL 0.31 V below VDD, over the ripple budget r, because the drawn step ratio runs 10 % above the share ratio.
      - medium

@@ -189,18 +189,18 @@ circuit           netlist                                    equations  MOS  wor
 ``extracted_10``  ``vcdl_pair_10`` after RC extraction       919        134  2.450  2.220   -9 %
 ================  =========================================  =========  ===  =====  ======  =====
 
-The coefficients are a = 2.146 us an equation and b = 1.851 us a MOS device. The fitted range is 289 to 919 equations and 79 to 134 MOS devices at exactly those solver options. A run outside it gets no ``cost_s_per_clock``, and its row fails with the reason in the post log, until the model is fitted again. Row ``cost_fit_current`` fails when a circuit of the fit no longer has the equations, MOS devices or solver options that the model records, so a change to either pair or to the bench's options asks for a new fit. Most of the cost an iteration follows the equations: of the 0.766 ms fitted for ``schematic_5``, 0.620 ms is the equations' term. A fit through the three runs without a model left no cost for the MOS devices at all.
+The coefficients are a = 2.146 us an equation and b = 1.851 us a MOS device. The fitted range is 289 to 919 equations and 79 to 134 MOS devices at exactly those solver options. A run outside it gets no ``cost_s_per_clock``, and its row fails with the reason in the post log, until the model is fitted again. Row ``cost_fit_current`` fails when a circuit of the fit no longer has the equations, MOS devices or solver options that the model records, so a change to either pair or to the bench's options asks for a new fit. Most of the cost an iteration follows the equations: of the 0.766 ms fitted for ``schematic_5``, 0.620 ms is the equations' term.
 
-On the extracted ``vcdl_pair_5`` the model predicts the costs below. Two later whole runs measured the seconds beside them: one of ``make cost-check``, and the run of ``signoff/tiles.toml`` in ``.ci/run`` on a clean clone of this change. The check run's prediction used the iterations of its own extraction (below), 3.397, 3.330 and 3.563 s.
+On the extracted ``vcdl_pair_5`` the model predicts the costs below. Three later whole runs measured the seconds beside them: one of ``make cost-check``, and the runs of ``signoff/tiles.toml`` in two runs of ``.ci/run``, each on a clean clone of this change. The check run's prediction used the iterations of its own extraction (below), 3.397, 3.330 and 3.563 s.
 
-======  ==================  ==============  =========  ==========  =====  ========  =====
-corner  iterations a clock  points a clock  predicted  cost-check  ratio  CI run    ratio
-======  ==================  ==============  =========  ==========  =====  ========  =====
-tt      2558.4              747.8           3.404 s    3.366 s     1.009  3.988 s   0.854
-ss      2507.6              710.6           3.337 s    3.495 s     0.953  3.921 s   0.851
-ff      2673.8              762.8           3.558 s    3.398 s     1.049  3.717 s   0.957
-======  ==================  ==============  =========  ==========  =====  ========  =====
+======  ==================  ==============  =========  ==========  ========  ========
+corner  iterations a clock  points a clock  predicted  cost-check  CI run 1  CI run 2
+======  ==================  ==============  =========  ==========  ========  ========
+tt      2558.4              747.8           3.404 s    3.366 s     3.988 s   4.021 s
+ss      2507.6              710.6           3.337 s    3.495 s     3.921 s   4.364 s
+ff      2673.8              762.8           3.558 s    3.398 s     3.717 s   4.557 s
+======  ==================  ==============  =========  ==========  ========  ========
 
-The pair's prediction thus lies within 15 % of the measured seconds in both runs. The other three circuits, each measured once a corner while the pair runs five clocks, read from 0.835 to 1.330 of their predicted seconds in the check run and from 0.667 to 1.380 in the CI run. The check of ``benches/cost_fit.py`` holds every circuit to 0.7 to 1.3, so it fails on both runs. The CI run was the more heavily loaded, and there ``extracted_10`` took up to 3.33 ms an iteration, 1.36 times the worst of the fit's runs.
+The pair's prediction thus lies within 0.77 to 1.05 of the measured seconds, inside the 30 % that the cross-check allows, in all three runs. The other three circuits, each measured once a corner while the pair runs five clocks, read from 0.63 to 1.38 of their predicted seconds, and the check of ``benches/cost_fit.py``, which holds every circuit to 0.7 to 1.3, fails on each of the three runs. The machine's speed moves over time even when nothing else runs: in a one-off probe the deck of ``schematic_5`` took 1.54 to 2.44 s in four runs one after the other on an otherwise idle machine. The second CI run was the slowest, and there ``extracted_10`` took up to 3.54 ms an iteration, 1.44 times the worst of the fit's runs.
 
-The three runs of the fit gave the same counts to the last digit for every circuit. The extraction itself is not always the same. Over the ten whole runs made for this section, Magic's resistance extraction inside sign-off gave ``vcdl_pair_5`` in two versions and ``vcdl_pair_10`` in four, which differ in how the taps of one net are joined to the devices on it (for ``vcdl_pair_5``, the two taps of END1 on the last offset stage's output inverter are exchanged). The check run's version of ``vcdl_pair_5`` takes 2553 instead of 2558.4 iterations a clock at tt, so its predicted cost is 3.397 s instead of 3.404 s, and the versions of ``vcdl_pair_10`` differ by up to 6 iterations a clock. The simulator gave equal counts wherever the extracted netlist was the same.
+The three runs of the fit gave the same counts to the last digit for every circuit. The extraction itself is not always the same. Over the eleven whole runs made for this section, Magic's resistance extraction inside sign-off gave ``vcdl_pair_5`` in two versions and ``vcdl_pair_10`` in four, which differ in how the taps of one net are joined to the devices on it (for ``vcdl_pair_5``, the two taps of END1 on the last offset stage's output inverter are exchanged). The check run's version of ``vcdl_pair_5`` takes 2553 instead of 2558.4 iterations a clock at tt, so its predicted cost is 3.397 s instead of 3.404 s, and the versions of ``vcdl_pair_10`` differ by up to 6 iterations a clock. The simulator gave equal counts wherever the extracted netlist was the same.
