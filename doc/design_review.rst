@@ -109,7 +109,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The CI table left out the fault runs and assumed a cost per clock that the extracted lines alone already reach, so the whole CI came to about 430 CPU-minutes.
      - high
      - A budget of 1.5 CPU-seconds a clock for the core and 550 clocks a run, the fault runs in the table, an mc bench that judges each sample at the two window edges only, and the cost of the lines and of the logic measured before the core is assembled.
-     - The row ``pair_cost`` of ``signoff/tiles.toml`` at 2 s a clock, half of the core's 4 s, on the cost predicted from the tile bench's solver counts (R21), unmet at 3.33 to 3.56 s and listed in ``signoff/pending``, and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
+     - The row ``pair_cost`` of ``signoff/tiles.toml`` at 2 s a clock, half of the core's 4 s, on the cost predicted from the tile bench's solver counts (R21), unmet at 3.33 to 3.56 s at tt, ss and ff (``signoff run signoff/tiles.toml``) and listed in ``signoff/pending``, and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
    * - R12
      - The hold-leakage rule covered one counting period at ff. The step measurement holds V_CAL for several periods, the tuned gate of the VCDL2 branch gives 0.66 pA at tt and 2.2 pA at ff into C_H, and at ss and 0.35 V a counting period lasts about 162 ms.
      - high
@@ -177,7 +177,7 @@ The plan's fourth review read the integrator's area and the cost rows by hand ca
      - A cost limit in transient iterations alone, over a fixed cost an iteration, let a landing that doubles the extracted nodes keep its iteration count and pass, while 6900 clocks at 8 s need 115 minutes on 8 cores.
      - high
      - The CPU seconds of one iteration are a linear function of circuit equations and MOS devices, fitted on the schematic and extracted ``vcdl_pair_5`` and ``vcdl_pair_10``. A cost row holds the seconds a clock predicted from its own run's counts, and a run outside the fitted equations, MOS devices or solver options gets no figure, so the row fails.
-     - Row ``pair_cost`` of ``signoff/tiles.toml`` on ``cost_s_per_clock`` (3.33 to 3.56 s at tt, ss and ff, unmet against 2 s and listed in ``signoff/pending``) and row ``cost_fit_current``, which fails when a circuit of the fit changes. The tests of ``benches/solver_cost.py`` and ``benches/cost_fit.py`` hold runs one equation or one MOS device outside the fitted range, other solver options, a log without ``rusage`` counts and garbled counts. The fit and its four circuits are given in the datasheet of the VCDL tiles, section 8.
+     - Row ``pair_cost`` of ``signoff/tiles.toml`` on ``cost_s_per_clock`` (3.33 to 3.56 s at tt, ss and ff in ``signoff run signoff/tiles.toml``, unmet against 2 s and listed in ``signoff/pending``) and row ``cost_fit_current``, which fails when a circuit of the fit changes. The tests of ``benches/solver_cost.py`` and ``benches/cost_fit.py`` hold runs one equation or one MOS device outside the fitted range, other solver options, a log without ``rusage`` counts and garbled counts. The fit and its four circuits are given in the datasheet of the VCDL tiles, section 8.
    * - R22
      - A unit cost taken on a quiet machine under-states CI. The pair read 4.4 s a clock alone and up to 7.0 s in a loaded sign-off run, which turns 460 CPU-minutes into about 92 minutes of wall time.
      - high

@@ -128,7 +128,7 @@ The calibration range bounded in delay cannot hold with the present leaves. It n
 
 The balance point spreads across corners far more than the shift of a widened VCDL2 starving NMOS. At 0.4 V it runs from 11.27 mV at ss to 21.75 mV at ff, so V_CAL(11) must lie at or above 32.7 mV, 17.9 mV of V_CAL above the balance at tt (15.0 mV referred to V_ED). A widened NMOS moves the balance by at most 6.9 mV referred to V_ED, so at tt it cannot push the balance above V_CAL(11), and the widened-NMOS faults would stay uncaught. This is finding R9 in a new form and is reported to the sizing code and the loop.
 
-The pair alone costs 3.33 to 3.56 CPU-seconds a clock by the cost model (section 8), close to the 4 s that the CI budget gives the whole core.
+The pair alone costs 3.33 to 3.56 CPU-seconds a clock by the cost model (``signoff run signoff/tiles.toml``, section 8), close to the 4 s that the CI budget gives the whole core.
 
 7 Simulation
 ============

@@ -207,7 +207,7 @@ def test_check_fails_when_prediction_is_off_by_half(tmp_path):
 
 
 # -------------------------------------------------------------- current ---
-def test_current_model_has_no_reason():
+def test_reasons_of_a_model_that_is_not_current():
     model = {"options": OPTIONS, "circuit": [{"name": "a", "equations": 300, "mos": 80}]}
     counts = solver_cost.Counts(clocks=1, cpu_s=1.0, iterations=10, points=5, equations=300, mos=80)
     assert cost_fit.current(model, {"a": (counts, OPTIONS)}) == []
@@ -239,10 +239,9 @@ def test_measured_circuit_is_current_only_in_its_own_fit(tmp_path):
     assert printed["fit_current"] == "0"
     assert "standin is not a circuit of the fit" in done.stderr
 
-    counts = solver_cost.Counts(clocks=1, cpu_s=1.0, iterations=1, points=1,
-                                equations=int(printed["standin_equations"]), mos=4)
     model = tmp_path / "model.toml"
-    model.write_text(cost_fit.model_text([("standin", counts.equations, 4, 1e-3)], 1e-6, 1e-6, OPTIONS, ["run1"]))
+    model.write_text(cost_fit.model_text([("standin", int(printed["standin_equations"]), 4, 1e-3)],
+                                         1e-6, 1e-6, OPTIONS, ["run1"]))
     done, printed = measure(tmp_path, model)
     assert printed["fit_current"] == "1", done.stderr
 
