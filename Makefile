@@ -13,7 +13,7 @@ endif
 
 MAGIC  := magic -dnull -noconsole -rcfile magic/project.magicrc
 LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage guard_ring_p \
-          guard_ring_n dstage_single dstage_offset
+          guard_ring_n dstage_single dstage_offset ved_branch vcal_branch
 CELLS  := $(LEAVES) guard_ring_p_wide guard_ring_n_wide abutment_row
 TILES  := vcdl_5 vcdl_10 vcdl_pair_5 vcdl_pair_10 detector_4 detector_20 cap_array_11x11 cap_array_5x6 \
           vcdl_5_ring_p cap_array_5x6_ring_n
@@ -53,6 +53,10 @@ build/mag/dstage_single.mag build/mag/dstage_offset.mag &: leaves/dstage_single.
         magic/draw.tcl magic/project.magicrc
 	$(call paint,dstage_single)
 
+# The branch painter writes both tuning branches of the pair
+build/mag/ved_branch.mag build/mag/vcal_branch.mag &: leaves/ved_branch.tcl magic/draw.tcl magic/project.magicrc
+	$(call paint,ved_branch)
+
 # Each ring painter writes its leaf at two sizes
 build/mag/guard_ring_p.mag build/mag/guard_ring_p_wide.mag &: leaves/guard_ring_p.tcl leaves/guard_ring.tcl \
         magic/draw.tcl magic/project.magicrc
@@ -84,11 +88,11 @@ build/mag/$(1).mag build/tiles/$(1).spice &: tilers/$(2).tcl tilers/tile.tcl til
 endef
 
 # the core's stage count and one twice as long; pairs with their offset
-# stages in proportion
+# stages in proportion, each a plain stage
 $(eval $(call tile,vcdl_5,vcdl,5))
 $(eval $(call tile,vcdl_10,vcdl,10))
-$(eval $(call tile,vcdl_pair_5,vcdl_pair,5 1))
-$(eval $(call tile,vcdl_pair_10,vcdl_pair,10 2))
+$(eval $(call tile,vcdl_pair_5,vcdl_pair,5 1 dstage_single))
+$(eval $(call tile,vcdl_pair_10,vcdl_pair,10 2 dstage_single))
 
 # the core's detector, the largest even count that settles at ss, and the
 # tiler's default

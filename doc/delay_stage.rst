@@ -11,7 +11,7 @@ Delay-Stage Leaves: Datasheet
 
 Each delay stage is a current-starved inverter followed by a plain inverter, so it does not invert and it contributes one slow edge on a rising launch. The starved inverter pulls its inner node X low through the switch MN and the starving NMOS MS. Its rising edge is fast because MP is not starved. The gate of every MS of a line is the bias rail of that line, which is the diode of the line's tuning branch. A rising tuning voltage lowers the branch current, so the line slows.
 
-The tuning branch feeds the mirror diode from two PMOS stacks. The tuned stack has its gates on VT. The fixed stack has its gates on VFIX, which is tied to VDD to turn it off or to VSS to add a fixed part that lowers the gain ratio K of the VCDL2 line.
+The tuning branch feeds the mirror diode from two PMOS stacks. The tuned stack has its gates on VT. The fixed stack has its gates on VFIX, which is tied to VDD to turn it off or to VSS to add a fixed part that lowers the gain ratio K of the VCDL2 line. The VCDL pair has tuning branches of its own, ``ved_branch`` and ``vcal_branch``, which are described in the datasheet of the VCDL tiles.
 
 The devices are given in the following table. Sizes are W/L in um.
 

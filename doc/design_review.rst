@@ -49,7 +49,7 @@ The plan was reviewed before any design work. Each finding below is given with i
      - Zero-bias rectifier sections settle in 9 to 260 us each, and a 20-section ladder in 3.6 to 165 ms against 0.2 ms.
      - high
      - The rectifier device is chosen for conductance per femtofarad, and the core takes the largest stage count that settles at ss.
-     - The rectifier bench on the extracted ``rectifier_stage`` at tt, ss and ff: rows ``detector_settling`` (a 4-stage ladder within 200 us), ``rectifier_coupling`` and ``square_law_check`` of ``signoff/leaves.toml``. A plain ``sg13_lv_nmos`` of 1 um length gives the most conductance per femtofarad at ss (``make rectifier-choice``). The section time constant is 18.4 us at ss, so the largest ladder within 0.2 ms has 5 stages (184 us) and 20 stages take 2.9 ms (``signoff run signoff/leaves.toml``). The detector bench on the extracted ``detector_4`` and ``detector_20``, each loaded by the VCDL1 branch of an extracted pair, gives a time constant of 34.2, 162.6 and 8.23 us at tt, ss and ff for four stages and 570 to 2863 us for twenty (``signoff run signoff/tiles.toml``). Rows ``detector_settling`` and ``detector_settling_supply`` hold four stages under 200 us at every corner and at 0.35 V and 0.5 V, where ss and 0.5 V gives 176 us. The 4-stage RF transient at tt settles to within 0.5 % of the bench's conversion (``make detector-transient``, outside CI).
+     - The rectifier bench on the extracted ``rectifier_stage`` at tt, ss and ff: rows ``detector_settling`` (a 4-stage ladder within 200 us), ``rectifier_coupling`` and ``square_law_check`` of ``signoff/leaves.toml``. A plain ``sg13_lv_nmos`` of 1 um length gives the most conductance per femtofarad at ss (``make rectifier-choice``). The section time constant is 18.4 us at ss, so the largest ladder within 0.2 ms has 5 stages (184 us) and 20 stages take 2.9 ms (``signoff run signoff/leaves.toml``). The detector bench on the extracted ``detector_4`` and ``detector_20``, each loaded by the VCDL1 branch of an extracted pair, gives a time constant of 37.0, 171.5 and 9.09 us at tt, ss and ff for four stages and 579 to 2867 us for twenty (``signoff run signoff/tiles.toml``, with the resized pair). Rows ``detector_settling`` and ``detector_settling_supply`` hold four stages under 200 us at every corner and at 0.35 V and 0.5 V, where ss and 0.5 V gives 191.6 us. The 4-stage RF transient at tt settles to within 0.5 % of the bench's conversion (``make detector-transient``, outside CI).
    * - R7
      - At 0.56 CPU-seconds a clock for one 20-stage line, twelve loop runs need 2.8 CPU-hours.
      - high
@@ -99,7 +99,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - A rule that CO first falls within 6 periods sized the coarse step at 2.45 mV, so V_CAL(11) was 26.9 mV while a widened VCDL2 starving NMOS moved the balance at tt only to 17.1 mV. Every sample stayed in range and the faulted loop still locked.
      - high
      - The rule is withdrawn. The coarse step is sized from the window of the calibration-range inequality (V_CAL(11) just above the highest balance point plus 2.5 sigma_b), and lock may take up to 11 periods.
-     - The tile bench gives the balance points at all nine corner and supply points (``signoff/tiles.toml``, rows ``balance_floor`` and ``balance_floor_supply``) and sigma_ln at tt (row ``balance_spread``, unmet at 0.0756 against 0.05 and listed in ``signoff/pending``). The sizing test of the inequality and both widened-NMOS fault entries are not built.
+     - The calibration range is now bounded in delay (R14). The tile bench gives the balance points at all nine corner and supply points (rows ``balance_floor`` and ``balance_floor_supply``, 70.0 to 215.0 mV) and sigma_ln at tt (row ``balance_spread``, 0.0471 against 0.05). The sizing test of the inequality and both widened-NMOS fault entries of the core are not built.
    * - R10
      - At tt a lock took 160 clocks, halving the coarse step to the fine step 128 and a bisection of the step 160 more, about 480 clocks in all and 700 with an 11-period lock, against 300.
      - high
@@ -114,14 +114,64 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The hold-leakage rule covered one counting period at ff. The step measurement holds V_CAL for several periods, the tuned gate of the VCDL2 branch gives 0.66 pA at tt and 2.2 pA at ff into C_H, and at ss and 0.35 V a counting period lasts about 162 ms.
      - high
      - The drift budget covers the longest hold in clocks at ff and 85 C and at ss and 0.35 V, the tuned gate area and K are sized from it, and C_s is precharged by a short pulse.
-     - The integrator hold bench at the step-measurement length: not built.
+     - Rows ``vcal_hold`` and ``vcal_hold_supply`` of the tile bench hold the current into V_CAL of the resized VCDL2 branch, whose only gate on V_CAL is a 0.15/0.5 um switch, on 9 pF over 40 clocks against a third of the fine step (at most 80.6 fA and 0.065 of the budget, at every corner and supply, 27 C). The integrator hold bench, at 85 C and with the switches' leakage, is not built.
    * - R13
      - The current was allocated at tt, but the branch currents are 3.4 times larger at ff, where parts on their tt targets draw about 69 nA before the logic's leakage.
      - medium
      - The allocation is made at ff, 27 C and 0.4 V, and the current bench runs ff first.
      - The current row at ff and the logic bench's current at tt and ff: not built.
 
-4 Findings During Design
+4 Findings of the Plan's Third Review
+=====================================
+
+The plan's third review read the calibration range and the CI budget by hand calculation and one DC probe of the VCDL2 branch, after the VCDL tiles had been signed off. Each finding below is given as in section 1, with what this project has run against it. The figures come from ``signoff run signoff/tiles.toml`` on the resized pair unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - A window bounded in volts had to clear the balance at ff and 0.5 V (31.3 mV), so at tt it lay about 18 mV above the balance, while a widened VCDL2 starving NMOS moved the balance by about 11 mV. Neither widened-NMOS fault could fail.
+     - high
+     - The range is bounded in delay by the authority A of V_CAL over VCDL2, with d >= 2.5 sigma_ln, A - d >= 2.5 sigma_ln and A - d < s at every corner. The pair's VCDL2 branch now has a stack with its gates at VSS, one device of which a switch on V_CAL bypasses.
+     - Rows ``calrange_offset``, ``calrange_window`` and ``calrange_fault`` and their ``_supply`` forms at the nine corner and supply points, ``calrange_lower_edge`` and ``calrange_top_edge`` over 40 samples, and ``balance_spread`` (sigma_ln 0.0471 against 0.05). All hold except A - d at ss and 0.35 V, 0.082 against 0.125, which is listed in ``signoff/pending`` (finding D6). The fault ``vcdl2_nmos_widened_tile`` widens one VCDL2 starving NMOS to 16 um and fails ``calrange_window``. The statement's two widened-NMOS faults need the core and are not built.
+   * - R15
+     - The extracted pair alone cost 4.4 CPU-seconds a clock at tt against the core's 1.5 s, and the schematic pair 2.1 s.
+     - high
+     - The plan rests on the measured cost and asks for an assembled stand-in of the core before the loop bench.
+     - Row ``pair_cost`` (predicted seconds a clock of the resized pair, unmet and listed in ``signoff/pending``). The stand-in cost run is not built.
+   * - R16
+     - The authority model A = -h ln(1 - t) was half the measured gain's value, so at t = 0.3 the faulted loop still balanced near 55 mV.
+     - high
+     - A = -q ln(1 - t) with q fitted to the measured gain, and A taken from the tile bench at V_top.
+     - The tile bench prints A at the nine points. Row ``authority_cross_check`` holds A over q ln(I(0) / I(V_top)) of the VCDL2 branch at tt within 0.75 to 1.25 (1.224, with q = 0.891 and t = 0.25). q moves from 0.67 to 0.99 over the nine points (finding D6). The sizing test is not built.
+   * - R17
+     - A 4-period lock needed a first step of about 27 mV, and one C_s removed the overshoot about 1.8 mV a period, so the fine step came in period 48.
+     - high
+     - The 4-period rule is withdrawn. Lock may take up to 11 periods, and the coarse step and t are sized together at each corner.
+     - The loop bench from RST_N to the fine step and the sizing test: not built. The bench takes V_top as 0.575 VDD until the integrator sets the coarse step.
+   * - R18
+     - V_top was first passed at clock 352, after a 150-clock loop run, so a faulted run timed out or read as caught when it locked late.
+     - high
+     - Lock-fault runs go to the end of period 12, and lock_periods comes only from a simulated CO edge or a run that reached period 12.
+     - The lock-fault entries of ``signoff/wurx.toml``: not built.
+   * - R19
+     - The short-form clock table summed to 4854 clocks, 5559 with the lock-fault runs, against a core estimated at 15 to 25 CPU-seconds a clock.
+     - high
+     - The table is rewritten (about 6900 clocks), the core's cost is measured on a stand-in first, and until it fits the CI time stands in ``signoff/pending``.
+     - The ``unbuilt:study/ci_time`` row of ``signoff/pending`` and the CI time in every closing note. The stand-in cost run is not built.
+   * - R20
+     - A probit step from two 64-clock counts had a spread of 0.20 to 0.27 mV, no value at 2.4 to 3.5 % of points, and could not see where the loop parks.
+     - medium
+     - The step is read after the loop run, from the noiseless mean path difference at two held V_ED levels and the known sigma of the seeded source.
+     - The loop bench: not built.
+
+5 Findings During Design
 ========================
 
 .. list-table::
@@ -137,7 +187,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - With ngspice's default tolerances the solver steps across the slow edges, because each node holds only a few femtocoulombs of charge. In the stage bench at tt the line delay then came out 4 % and 13 % long for output steps of 20 and 2 us, and the gain at 2.32 and -1.50 %/mV. The per-clock cost in the plan was measured at such tolerances. On the extracted VCDL pair at ss and 0.35 V every setting without a step cap, ``reltol=1e-5`` included, put the delay up to 3 % and the gain up to 99 % off a converged run, while the earlier ``reltol=1e-4 trtol=1`` held within 0.1 % and 1.5 % at tt.
      - high
      - The stage and tile benches set ``reltol=1e-4``, ``trtol=1``, the KLU solver and a 1 us step cap, the cheapest setting of the solver study within 0.5 % of a converged delay (``reltol=1e-5``, 0.1 us step) and 3 % of its gain at tt and at ss and 0.35 V. On the extracted pair it gives at most 0.13 % and 1.9 % there, for 4.39 to 4.54 CPU-seconds a clock at tt and 3.71 to 4.05 s at ss and 0.35 V, against 4.56 to 4.84 s at tt for the earlier ``reltol=1e-4 trtol=1`` (``make tile-solver``). The phase-detector and rectifier benches keep the tighter tolerances of their own studies.
-     - The solver study ``make tile-solver``, with its table in the datasheet of the VCDL tiles, section 6, and the ``cpu_s_per_clock`` figure of the stage and tile benches. Both studies, ``make tile-solver`` and the earlier ``make stage-tolerance`` on the schematic netlists, run outside CI.
+     - The solver study ``make tile-solver``, with its table in the datasheet of the VCDL tiles, section 8, and the ``cpu_s_per_clock`` figure of the stage and tile benches. Both studies, ``make tile-solver`` and the earlier ``make stage-tolerance`` on the schematic netlists, run outside CI.
    * - D2
      - The first drawn pair ran the signal tracks beside the bias rails VB1 and VB2, with up to 1.1 fF from a line node to a rail. Every edge kicked both rails, and at ss and 0.35 V the extracted gain fell to 1.0 and 1.2 %/mV for the two lines against 2.06 %/mV on the schematic (``signoff sim signoff/leaves.toml stage --corner ss --at vdd=0.35``, with and without ``--schematic``, on that layout).
      - high
@@ -158,8 +208,23 @@ The plan's second review read its budgets by hand calculation once the extracted
      - low
      - The bench scales the end currents by the ladder factor, the mean square swing across the diodes of the open, loaded ladder over that across the held end diodes, from ``.ac`` at 433 MHz (0.90 to 0.92 for four stages, 0.85 to 0.87 for twenty).
      - The direct 433 MHz transient of the extracted ``detector_4`` at tt, whose extrapolated final value of 0.992 mV lies 0.5 % under the bench's 0.997 mV (``make detector-transient``, outside CI), and the tests of the ladder factor on stand-in ladders with and without capacitors across the diodes.
+   * - D6
+     - On the resized pair the authority A of V_CAL runs from 0.218 at ss and 0.35 V to 0.349 at tt and 0.5 V, while d stays between 0.133 and 0.154, so A - d at ss and 0.35 V is 0.082 against the 0.125 of 2.5 sigma_ln. There the bias rail sits at 38 mV, the mirror diode leaves saturation, and the starving devices follow the branch current with an exponent of 0.68 against 0.84 to 1.04 at the other points (a one-off DC probe of the schematic branch with a replica starving device). d is a ratio of stage counts and does not follow. With m = 5, A - d must lie between 0.125 and s, about 0.20, so no cut fits all nine points. Four simulated designs, one of them with four stages, each missed at ss and 0.35 V.
+     - high
+     - None within the present stage. The cut is set so that A - d lies midway between 2.5 sigma_ln and s at tt and 0.4 V, and s - (A - d) stays above 0 at every point, so that the widened-NMOS faults stay catchable. The balance still lies inside the window at ss and 0.35 V, by 1.7 sigma_ln.
+     - Row ``calrange_window_supply``, unmet at ss and 0.35 V and listed in ``signoff/pending`` with the four designs in the datasheet of the VCDL tiles, section 4. The bench prints ``delay_exponent`` at every corner and supply.
+   * - D7
+     - A VCDL2 stack of 0.3 um width against a VCDL1 stack of 0.15 um, at the same width over length, moved d from -0.15 at ff to 0.41 at ss on the schematic, because the corners move the narrow-width current differently.
+     - high
+     - Both branches' stacks have the same width and gate length, 0.185/12.25 um. d then spreads by 0.022 over the nine points.
+     - Rows ``calrange_offset`` and ``calrange_offset_supply`` at every corner and supply.
+   * - D8
+     - A starving NMOS shortened from 4 um to 0.5 um, as a first form of the widened-NMOS fault, carried 0.94 of its current at 90 mV of gate voltage (reverse short-channel effect in a one-off operating-point probe), so path 2 got slower, not faster, and the fault could not fail.
+     - medium
+     - The fault widens the device to 16 um at 4 um length, in a variant of the pair cell four pitches wider, which raises d by 0.197 at tt.
+     - The fault ``vcdl2_nmos_widened_tile`` of ``signoff/tiles.toml``, which must fail ``calrange_window``.
 
-5 Findings of the Plan's Fourth Review
+6 Findings of the Plan's Fourth Review
 ======================================
 
 The plan's fourth review read the integrator's area and the cost rows by hand calculation after the capacitor-array and wrapper tilers were signed off, and simulated nothing.
@@ -177,7 +242,7 @@ The plan's fourth review read the integrator's area and the cost rows by hand ca
      - A cost limit in transient iterations alone, over a fixed cost an iteration, let a landing that doubles the extracted nodes keep its iteration count and pass, while 6900 clocks at 8 s need 115 minutes on 8 cores.
      - high
      - The CPU seconds of one iteration are a linear function of circuit equations and MOS devices, fitted on the schematic and extracted ``vcdl_pair_5`` and ``vcdl_pair_10``. A cost row holds the seconds a clock predicted from its own run's counts, and a run outside the fitted equations, MOS devices or solver options gets no figure, so the row fails.
-     - Row ``pair_cost`` of ``signoff/tiles.toml`` on ``cost_s_per_clock`` (3.33 to 3.56 s at tt, ss and ff in ``signoff run signoff/tiles.toml``, unmet against 2 s and listed in ``signoff/pending``) and row ``cost_fit_current``, which fails when a circuit of the fit changes. The tests of ``benches/solver_cost.py`` and ``benches/cost_fit.py`` hold runs one equation or one MOS device outside the fitted range, other solver options, a log without ``rusage`` counts and garbled counts. The fit and its four circuits are given in the datasheet of the VCDL tiles, section 8.
+     - Row ``pair_cost`` of ``signoff/tiles.toml`` on ``cost_s_per_clock`` (3.33 to 3.56 s at tt, ss and ff in ``signoff run signoff/tiles.toml``, unmet against 2 s and listed in ``signoff/pending``) and row ``cost_fit_current``, which fails when a circuit of the fit changes. The tests of ``benches/solver_cost.py`` and ``benches/cost_fit.py`` hold runs one equation or one MOS device outside the fitted range, other solver options, a log without ``rusage`` counts and garbled counts. The fit and its four circuits are given in the datasheet of the VCDL tiles, section 9.
    * - R22
      - A unit cost taken on a quiet machine under-states CI. The pair read 4.4 s a clock alone and up to 7.0 s in a loaded sign-off run, which turns 460 CPU-minutes into about 92 minutes of wall time.
      - high
@@ -188,3 +253,50 @@ The plan's fourth review read the integrator's area and the cost rows by hand ca
      - medium
      - The bound is stated on the drawn step ratio at the worst K and lock point.
      - The integrator bench's fine step referred to V_ED at every corner and supply: not built.
+
+7 Review of the Resized Pair
+============================
+
+The resized VCDL pair, with its bypass-switch branch for VCDL2, was reviewed once by a reviewer who had no part in it, given the statement of work, the plan, the datasheet of the VCDL tiles and the tile bench. The review read the sign-off figures and worked by hand calculation, and simulated nothing. Each finding below is given as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The bench's s assumes that the widened slow edge vanishes. The drawn 16 um fault moves d by 0.197 at tt and 0.4 V, 0.93 of the bench's s of 0.212. At tt and 0.5 V the row ``calrange_fault_supply`` reads 0.0096, under that error, and the patched tree indeed keeps A - d at +0.002 there, a balance inside the window.
+     - low
+     - None in the design. The statement's lock fault is judged at 0.4 V, where the drawn fault leaves A - d at -0.029 at tt (simulated) and, with its d shift scaled to 0.93 s, at about -0.040 at ss and -0.035 at ff.
+     - The fault ``vcdl2_nmos_widened_tile`` fails ``calrange_top`` at 0.4 V. No row holds the drawn fault at the supply limits.
+   * - V2
+     - At ff the switch's cut has its knee near V_top (156 mV at 0.4 V, 233 mV at 0.5 V, from a logistic fit of A over V_CAL), so A there follows V_top. A coarse step ratio 10 % above the share ratio, as on the drawn array, puts V_CAL(11) at 0.612 VDD instead of 0.575 VDD and cuts the drawn fault's margin at ff and 0.5 V from 0.027 to 0.002.
+     - low to medium
+     - V_top is taken from the drawn integrator's step ratio, with its tolerance, once the integrator exists, and the ff margins are checked again then.
+     - Nothing yet. The bench fixes V_top at 0.575 VDD.
+   * - V3
+     - The tile fault first had to fail ``calrange_window``, whose limit holds a mismatch margin of 0.125. A widening of 2 to 3 um would move d by about 0.071, leave A - d at 0.100, fail that row and read as caught, while the statement's Monte Carlo and lock rows would still pass.
+     - low to medium
+     - The fault must fail ``calrange_top``, path 1 winning at V_top with no margin, so that it is caught only when no balance is left.
+     - The fault ``vcdl2_nmos_widened_tile`` of ``signoff/tiles.toml``.
+   * - V4
+     - The authority model gives A = 0.258 at tt against the tile's 0.316, an error larger than the fault margin of 0.041 it would have to decide, and 0.177 against 0.273 at tt and 0.35 V. A cut t sized by the model would give A - d of 0.243, above s.
+     - medium
+     - The cut is sized against the tile's measured A at every corner and supply, and the model serves only as the factor-of-2 check.
+     - Row ``authority_cross_check`` at tt (1.224). The sizing code is not built.
+   * - V5
+     - At ss and 0.35 V the first CO low comes in period 6 at about 113 mV, and down shares of 0.0375 V_CAL remove only about 4 mV a period, so a noiseless count reaches the fine step in period 17. With two settling periods and the step hold, the loop run takes about 615 clocks against the plan's 450 to 550.
+     - medium
+     - The loop bench budgets about 620 clocks at ss and 0.35 V, or the integrator gets a larger down share at low V_CAL.
+     - The ``unbuilt:bench/loop`` row of ``signoff/pending``. The loop bench and the sizing code are not built.
+   * - V6
+     - The hand value of the balance shares d and A with the search, so an error in either moves both and the ratio stays at 1. The row's text described a straight-line hand value that the bench no longer computes.
+     - low
+     - The row's text now says what it checks, that the delay follows the branch current along V_CAL and that the search lands there.
+     - Row ``balance_cross_check`` and its supply form.
+
+Checked and found sound: a rising V_CAL slows VCDL2 at every corner, supply and V_CAL up to VDD; path 2 leads at V_CAL = 0 at every point and in every sample, and a balance exists everywhere; the statement's two widened-NMOS faults still fail at 0.4 V; the fine step, the coarse C_s and the step budget fit the integrator's area and 3 mV with K of 0.08 to 0.29; the hold stays under 0.51 of its budget at ff and 0.5 V even with a 2 kHz clock and 64 clocks; the branch currents fit the 30 nA allocation at ff. The detector's offset of about 0.4 mV on V_ED may take about 0.009 from A - d at ss and 0.35 V, which is not measured.

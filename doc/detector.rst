@@ -43,7 +43,7 @@ cell             stages  width (um)  area (um2)
 
 A zero-bias diode conducts only leakage, so the ladder's output resistance is N / g0 and its settling is slow. The dominant time constant of an N-section ladder with an open end is 1 / (4 sin^2(pi / (2 (2N + 1)))) section time constants C / g0, which is 8.3 for N = 4 and 170 for N = 20, and the VCDL1 tuning branch on V_ED adds to the last node. V_ED must settle with a time constant under 0.2 ms, a fifth of a chip, at every corner. At ss the section time constant is 18.4 us (datasheet of the rectifier stage), so 4 stages settle in about 160 us and 6 stages would take about 330 us. The core therefore uses 4 stages, the largest even count that settles at ss. The estimate of 0.4 N^2 sections in the rectifier stage's datasheet is low for short ladders, and five unloaded stages take 12.3 sections, or 227 us at ss. An odd count would leave either the first diode without a swing or the RF carrier on V_ED.
 
-The load is the VED input of the extracted ``vcdl_pair_5``, whose gates present 16.5, 10.6 and 20.9 fF at tt, ss and ff. These loads come from one ``.ac`` run of the schematic pair at 0.4 V, which no project script repeats. The settling rows have about 19 % of margin at ss and 0.4 V, and 12 % at ss and 0.5 V, where the branch gates invert further. A resized VCDL1 branch with more gate area slows the detector, by about 1.7 us for each femtofarad at ss, so about 20 fF more on V_ED at 0.4 V, or 14 fF at 0.5 V, would use the margin up.
+The load is the VED input of the extracted ``vcdl_pair_5``, whose gates present 25.9, 17.7 and 31.9 fF at tt, ss and ff, and 28.2 fF at ss and 0.5 V. These loads come from one ``.ac`` run of the schematic pair, which no project script repeats. The resized pair's VCDL1 branch has 1.5 times the gate area of the first pair's, which added 7.1 fF and 8.9 us at ss and 0.4 V and 10.2 fF and 15.4 us at ss and 0.5 V, where the branch gates invert further. The settling rows keep 14 % of margin at ss and 0.4 V and 4 % at ss and 0.5 V, so about 5 fF more on V_ED would use the margin up at 0.5 V.
 
 4 Performance
 =============
@@ -53,18 +53,18 @@ The detector bench holds both cells, each with V_ED loaded by its own extracted 
 ===============================================  ========  ========  ========  =====
 figure of ``detector_4``                         tt        ss        ff        unit
 ===============================================  ========  ========  ========  =====
-baseband pole                                    4658      978.9     19348     Hz
-output time constant                             34.2      162.6     8.23      us
-output resistance                                0.401     1.917     0.0977    Gohm
-V_ED without a carrier                           0.253     0.229     0.203     mV
-coupling of RF_IN to an inner node               0.744     0.760     0.726
-ladder factor                                    0.910     0.917     0.902
+baseband pole                                    4301      928.1     17501     Hz
+output time constant                             37.0      171.5     9.09      us
+output resistance                                0.401     1.914     0.0977    Gohm
+V_ED without a carrier                           0.435     0.419     0.355     mV
+coupling of RF_IN to an inner node               0.744     0.759     0.726
+ladder factor                                    0.911     0.917     0.903
 short-circuit current at 4 mV on RF_IN           0.620     0.137     2.38      pA
 conversion at 4 mV on RF_IN                      0.249     0.263     0.233     mV
-conversion at 8 mV on RF_IN                      0.997     1.056     0.932     mV
+conversion at 8 mV on RF_IN                      0.997     1.055     0.933     mV
 conversion at 16 mV on RF_IN                     4.02      4.26      3.76      mV
 square law at 4 mV                               0.285     0.297     0.272     mV
-conversion over the square law                   0.871     0.885     0.855
+conversion over the square law                   0.872     0.885     0.857
 RF_IN amplitude for a 3 mV output                13.8      13.4      14.3      mV
 sensitivity at the antenna, 28 dB passive gain   -55.2     -55.4     -54.9     dBm
 ===============================================  ========  ========  ========  =====
@@ -74,9 +74,9 @@ The supply of the load moves the time constant, because the branch gates invert 
 =========  ========  ========  ========  =====
 supply     tt        ss        ff        unit
 =========  ========  ========  ========  =====
-0.35 V     32.6      156.5     8.04      us
-0.40 V     34.2      162.6     8.23      us
-0.50 V     35.9      176.2     8.43      us
+0.35 V     34.7      161.1     8.79      us
+0.40 V     37.0      171.5     9.09      us
+0.50 V     39.6      191.6     9.41      us
 =========  ========  ========  ========  =====
 
 The same bench gives the following figures for the tiler's default.
@@ -84,20 +84,20 @@ The same bench gives the following figures for the tiler's default.
 ===============================================  ========  ========  ========  =====
 figure of ``detector_20``                        tt        ss        ff        unit
 ===============================================  ========  ========  ========  =====
-baseband pole                                    279.1     55.6      1212      Hz
-output time constant                             570       2863      131.3     us
-output resistance                                1.98      9.43      0.486     Gohm
-V_ED without a carrier                           1.25      1.12      1.01      mV
-ladder factor                                    0.863     0.874     0.851
-conversion at 4 mV on RF_IN                      1.17      1.23      1.09      mV
-conversion at 8 mV on RF_IN                      4.68      4.95      4.37      mV
-RF_IN amplitude for a 3 mV output                6.41      6.23      6.63      mV
-sensitivity at the antenna, 28 dB passive gain   -61.9     -62.1     -61.6     dBm
+baseband pole                                    274.9     55.5      1181      Hz
+output time constant                             579       2867      134.8     us
+output resistance                                1.97      9.31      0.484     Gohm
+V_ED without a carrier                           2.13      2.03      1.75      mV
+ladder factor                                    0.864     0.874     0.851
+conversion at 4 mV on RF_IN                      1.16      1.22      1.09      mV
+conversion at 8 mV on RF_IN                      4.64      4.89      4.36      mV
+RF_IN amplitude for a 3 mV output                6.43      6.27      6.64      mV
+sensitivity at the antenna, 28 dB passive gain   -61.8     -62.1     -61.6     dBm
 ===============================================  ========  ========  ========  =====
 
-Twenty stages convert about 4.7 times as much as four and reach 3 mV at about 6.4 mV on RF_IN, or -61.9 dBm at the antenna at tt. The plan estimated 4.3 mV and -65 dBm for an unloaded ladder, which leaves out the coupling of 0.74 and the ladder factor. Their time constant misses the 0.2 ms bound at tt and ss, so the core uses four stages, which need about 14 mV on RF_IN for a 3 mV step, or -55 dBm at the antenna.
+Twenty stages convert about 4.7 times as much as four and reach 3 mV at about 6.4 mV on RF_IN, or -61.8 dBm at the antenna at tt. The plan estimated 4.3 mV and -65 dBm for an unloaded ladder, which leaves out the coupling of 0.74 and the ladder factor. Their time constant misses the 0.2 ms bound at tt and ss, so the core uses four stages, which need about 14 mV on RF_IN for a 3 mV step, or -55 dBm at the antenna.
 
-V_ED sits a quarter of a millivolt above VREF without a carrier, because the gates of the VCDL1 branch leak into it through the output resistance. At ss and 0.5 V it rises to 1.34 mV. The offset is static, and the calibration loop takes it out with the rest of the offset of path 1.
+V_ED sits 0.36 to 0.44 mV above VREF without a carrier at 0.4 V, because the gates of the VCDL1 branch leak into it through the output resistance. At ss and 0.5 V it rises to 2.23 mV. The offset is static, and the calibration loop takes it out with the rest of the offset of path 1.
 
 The bench costs 19 to 22 CPU-seconds at each corner and supply, nearly all of it in the transients.
 

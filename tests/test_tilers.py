@@ -12,7 +12,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEAVES = ["dstage_pair", "dstage_dummy", "dstage_single", "dstage_offset", "vcdl_branch",
-          "rectifier_stage", "cap_unit"]
+          "ved_branch", "vcal_branch", "rectifier_stage", "cap_unit"]
 
 
 def tile(tmp_path, tiler, cell, arguments):
@@ -63,7 +63,8 @@ def test_pair_places_what_its_netlist_holds(tmp_path, arguments, offset_leaf, of
     stages = int(arguments.split()[0])
     result, mag, spice = tile(tmp_path, "vcdl_pair", "pair", arguments)
     assert result.returncode == 0, result.stdout + result.stderr
-    expected = collections.Counter({"dstage_dummy": 2, "dstage_pair": stages, "vcdl_branch": 2})
+    expected = collections.Counter({"dstage_dummy": 2, "dstage_pair": stages,
+                                    "ved_branch": 1, "vcal_branch": 1})
     expected[offset_leaf] += offset
     assert leaves_of_layout(mag) == expected
     assert leaves_of_netlist(spice) == expected

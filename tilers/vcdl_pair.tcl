@@ -8,8 +8,8 @@
 # starve from the VCDL1 bias VB1; path 2 is VCDL2 on track B, carried over
 # the offset stages to the right edge, so that END1 and END2 leave side by
 # side. The VCDL1 branch (tuned by VED) and the VCDL2 branch (tuned by
-# VCAL) sit back to back below the middle of the row, their ground pads
-# joined; both fixed stacks are off.
+# VCAL) sit face to face below the middle of the row, their n-wells
+# abutting.
 #
 # Parameters: stages N, offset stages, and the offset stage's leaf:
 # dstage_offset (a 1.5 um starving device, about 4/3 of a plain slow edge)
@@ -31,7 +31,7 @@ proc vcdl_pair::tile {cell stages offset {offset_leaf dstage_offset}} {
         error "the offset stage is dstage_offset or dstage_single, not '$offset_leaf'"
     }
     set pitch $stage::pitch
-    set bw    $tile::branch_w
+    set bw    [tile::branch ved_branch width]
     tile::begin $cell
 
     # row
@@ -51,50 +51,57 @@ proc vcdl_pair::tile {cell stages offset {offset_leaf dstage_offset}} {
         set a $a_next
     }
     lappend entries [list dstage_dummy XDR {VB1 VB2 VDD VSS}]
-    lassign [tile::row $entries] xs width
-    set pairs [lrange $xs 1 $stages]
+
+    # pairs and row width from the row's left edge
+    set pairs {}
+    for {set index 0} {$index < $stages} {incr index} {
+        lappend pairs [+ $pitch [* 2 $pitch $index]]
+    }
     set pairs_end [+ $pitch [* 2 $pitch $stages]]
+    set width     [+ $pairs_end [* $pitch [+ $offset 1]]]
 
-    # branches back to back below the middle of the row, their substrate
-    # ties 0.3 um apart (contact space), moved right until the VB2 tie lands
-    # at least 1 um from every VB2 via of a stage
-    set space 0.30
-    set bx [draw::snap [/ [- $width [* 2 $bw] $space] 2.0]]
-    while {[tile::clearance [+ $bx $bw $space [- $bw 22.03]] $pairs $pitch] < 1.0} {
-        set bx [+ $bx 0.5]
-    }
-    set bx2 [+ $bx $bw $space]
-    tile::place vcdl_branch $bx  0 0 XB1 {VED VDD VB1 VDD VSS}
-    tile::place vcdl_branch $bx2 0 1 XB2 {VCAL VDD VB2 VDD VSS}
-    foreach {x mirror rail} [list $bx 0 vb1 $bx2 1 vb2] {
-        tile::branch_supply $x $mirror
-        tile::branch_bias   $x $mirror $rail
-        tile::fixed_off     $x $mirror
+    # branches face to face below the middle of the row, moved right until
+    # the VB2 tie lands at least 1 um from every VB2 via of a stage
+    set middle [draw::snap [/ $width 2.0]]
+    while {[tile::clearance [tile::bias_x vcal_branch $middle 0] $pairs $pitch] < 1.0} {
+        set middle [+ $middle 0.5]
     }
 
-    # the two ground pads are closer than the Metal1 space: one plate
-    lassign $tile::vss_pad u1 u2 bottom top
-    draw::paint m1 [+ $bx $u1] $bottom [+ $bx2 [- $bw $u1]] [+ [tile::row_y] 0.30]
+    # Move the row right where the branches reach past its left end, so
+    # that the tile starts at x 0.
+    set left   [draw::snap [expr {max(0, $bw - $middle)}]]
+    set middle [+ $left $middle]
+    tile::under {ved_branch vcal_branch}
+    set right  [lindex [tile::row $entries $left] 1]
+
+    set ved_x  [- $middle $bw]
+    set vcal_x $middle
+    tile::place ved_branch  $ved_x  0 1 XB1 {VED VB1 VDD VSS}
+    tile::place vcal_branch $vcal_x 0 0 XB2 {VCAL VB2 VDD VSS}
+    tile::branch_supply ved_branch  $ved_x  1
+    tile::branch_supply vcal_branch $vcal_x 0
+    tile::branch_bias   ved_branch  $ved_x  1 vb1
+    tile::branch_bias   vcal_branch $vcal_x 0 vb2
 
     # tracks over the dummies and, for path 2, over the offset stages;
     # LAUNCH joins tracks A and B in Metal3 over the left dummy
-    tile::track $stage::track_a 0 [+ $pitch 0.20]
-    tile::track $stage::track_b 0 [+ $pitch 0.20]
-    tile::track $stage::track_a [- $width $pitch 0.20] $width
-    tile::track $stage::track_b [- $pairs_end 0.20] $width
+    tile::track $stage::track_a $left [+ $left $pitch 0.20]
+    tile::track $stage::track_b $left [+ $left $pitch 0.20]
+    tile::track $stage::track_a [- $right $pitch 0.20] $right
+    tile::track $stage::track_b [+ $left $pairs_end -0.20] $right
     set row [tile::row_y]
     set ya [+ $row [/ [+ {*}$stage::track_a] 2.0]]
     set yb [+ $row [/ [+ {*}$stage::track_b] 2.0]]
-    tile::via via2 1.15 $ya
-    tile::via via2 1.15 $yb
-    draw::paint m3 1.00 [- $ya 0.15] 1.30 [+ $yb 0.15]
+    tile::via via2 [+ $left 1.15] $ya
+    tile::via via2 [+ $left 1.15] $yb
+    draw::paint m3 [+ $left 1.00] [- $ya 0.15] [+ $left 1.30] [+ $yb 0.15]
 
-    tile::track_port LAUNCH $stage::track_a 0 0.20
-    tile::track_port END1   $stage::track_a [- $width 0.20] $width
-    tile::track_port END2   $stage::track_b [- $width 0.20] $width
-    tile::branch_port VED  $bx  0 $tile::vt_strip
-    tile::branch_port VCAL $bx2 1 $tile::vt_strip
-    tile::rail_ports $width
+    tile::track_port LAUNCH $stage::track_a $left [+ $left 0.20]
+    tile::track_port END1   $stage::track_a [- $right 0.20] $right
+    tile::track_port END2   $stage::track_b [- $right 0.20] $right
+    tile::branch_port VED  ved_branch  $ved_x  1 VT
+    tile::branch_port VCAL vcal_branch $vcal_x 0 VCAL
+    tile::rail_ports $left $right
 
     tile::write_netlist $cell \
         "VCDL1/VCDL2 pair of $stages stages with $offset offset stages ($offset_leaf)" \

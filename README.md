@@ -23,7 +23,7 @@ The configurations are listed in the following table.
 | `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction (capacitance only on the capacitor arrays), the tile bench on the core's VCDL pair, the cost-fit bench on the circuits of the cost model, the detector bench on both detectors and the capacitor-array bench on both arrays |
 | `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
 
-Both runs end in `SIGNOFF OPEN` today. The leaves fail only the LVS of the four guard-ring cells, under a `tool:` row, and the tiles fail only their unmet design rows `balance_spread` and `pair_cost`.
+Both runs end in `SIGNOFF OPEN` today. The leaves fail only the LVS of the four guard-ring cells, under a `tool:` row, and the tiles fail only their unmet design rows `tuning_sense_vcdl2`, `tuning_sense_vcdl2_supply`, `calrange_window_supply` and `pair_cost`.
 
 A cost row never gates on measured CPU seconds, because they move with the load on the machine. The bench prints ngspice's `rusage` counts (transient iterations and accepted time points a clock, circuit equations) and the MOS device count of its `inventory`. The row then holds the CPU seconds a clock predicted from those counts through the cost model `benches/cost_model.toml`, which gives the seconds of one transient iteration as a linear function of equations and MOS devices. The model is fitted by `make cost-fit` on the worst of three whole runs of `signoff/tiles.toml`, outside CI. A run whose equations, MOS devices or solver options lie outside the fitted range gets no predicted figure, so its cost row fails until the model is fitted again. The measured CPU seconds a clock stay printed and gate nothing. `make cost-check` holds the prediction of one more whole run against its measured seconds.
 
