@@ -257,7 +257,7 @@ The plan's fourth review read the integrator's area and the cost rows by hand ca
 7 Review of the Resized Pair
 ============================
 
-The resized VCDL pair, with its bypass-switch branch for VCDL2, was reviewed once by a reviewer who had no part in it, given the statement of work, the plan, the datasheet of the VCDL tiles and the tile bench. The review read the sign-off figures and worked by hand calculation, and simulated nothing. Each finding below is given as in section 1.
+The resized VCDL pair, with its bypass-switch branch for VCDL2, had one review by no one who took part in its design, which was given the statement of work, the plan, the datasheet of the VCDL tiles and the tile bench. The review read the sign-off figures, worked by hand calculation and simulated nothing. Each finding below is given as in section 1.
 
 .. list-table::
    :header-rows: 1

@@ -148,7 +148,7 @@ The extracted pair gives 0.082 at ss and 0.35 V. Four stages raise s to about 0.
 
 The fault ``vcdl2_nmos_widened_tile`` of ``signoff/tiles.toml`` widens the starving NMOS of the first VCDL2 stage from 2 um to 16 um at 4 um length, in layout and netlist alike, in a variant of the pair cell four pitches wider. LVS stays clean and the fault must fail ``calrange_top``, which asks only that path 1 wins at V_top, so that it reads as caught only when no balance is left (review finding V3). At tt and 0.4 V it raises d from 0.144 to 0.341, so s = 0.197, and brings A - d to -0.029 (``signoff sim signoff/tiles.toml tile --corner tt`` on the patched tree). The slow-edge share h = 0.956 gives -ln(1 - h / 5) = 0.212, within 8 % of the fault's s. Shortening the device to 0.5 um instead left the current at 0.94 of its 4 um value at 90 mV of gate voltage, through the kit's reverse short-channel effect, so the fault widens it.
 
-A is compared once with the model A = -q ln(1 - t) at tt (row ``authority_cross_check``). The cut t = 0.25 of the VCDL2 branch current comes from its operating points at V_CAL = 0 and V_top, and the exponent q = 0.891 from path 1's delay against the VCDL1 branch current for the 3 mV step of V_ED. The model gives 0.258 against the tile's 0.316, a ratio of 1.224 inside the row's 0.75 to 1.25. A factor of 2 would fall outside.
+A is compared once with the model A = -q ln(1 - t) at tt (row ``authority_cross_check``). The cut t = 0.25 of the VCDL2 branch current comes from its operating points at V_CAL = 0 and V_top, and the exponent q = 0.891 from path 1's delay against the VCDL1 branch current for the 3 mV step of V_ED. The model gives 0.258 against the tile's 0.316, a ratio of 1.224 inside the row's 0.75 to 1.25. A factor of 2 would fall outside. At the other eight points the ratio runs from 1.04 to 1.75, so the model serves as a factor-of-2 check only, and the cut was set against the tile's own A (review finding V4).
 
 5 Hold of V_CAL
 ===============
