@@ -274,7 +274,7 @@ The resized VCDL pair, with its bypass-switch branch for VCDL2, had one review b
      - None in the design. The statement's lock fault is judged at 0.4 V, where the drawn fault leaves A - d at -0.029 at tt (simulated) and, with its d shift scaled to 0.93 s, at about -0.040 at ss and -0.035 at ff.
      - The fault ``vcdl2_nmos_widened_tile`` fails ``calrange_top`` at 0.4 V. No row holds the drawn fault at the supply limits.
    * - V2
-     - At ff the switch's cut has its knee near V_top (156 mV at 0.4 V, 233 mV at 0.5 V, from a logistic fit of A over V_CAL), so A there follows V_top. A coarse step ratio 10 % above the share ratio, as on the drawn array, puts V_CAL(11) at 0.612 VDD instead of 0.575 VDD and cuts the drawn fault's margin at ff and 0.5 V from 0.027 to 0.002.
+     - At ff the switch's cut has its knee near V_top (156 mV at 0.4 V, 233 mV at 0.5 V, from a logistic fit of A over V_CAL through each point's d, A and gain in the sign-off run, arithmetic of the review that no project script repeats), so A there follows V_top. A coarse step ratio 10 % above the share ratio, as on the drawn array, puts V_CAL(11) at 0.612 VDD instead of 0.575 VDD and cuts the drawn fault's margin at ff and 0.5 V from 0.027 to 0.002.
      - low to medium
      - V_top is taken from the drawn integrator's step ratio, with its tolerance, once the integrator exists, and the ff margins are checked again then.
      - Nothing yet. The bench fixes V_top at 0.575 VDD.
@@ -289,7 +289,7 @@ The resized VCDL pair, with its bypass-switch branch for VCDL2, had one review b
      - The cut is sized against the tile's measured A at every corner and supply, and the model serves only as the factor-of-2 check.
      - Row ``authority_cross_check`` at tt (1.224). The sizing code is not built.
    * - V5
-     - At ss and 0.35 V the first CO low comes in period 6 at about 113 mV, and down shares of 0.0375 V_CAL remove only about 4 mV a period, so a noiseless count reaches the fine step in period 17. With two settling periods and the step hold, the loop run takes about 615 clocks against the plan's 450 to 550.
+     - At ss and 0.35 V the first CO low comes in period 6 at about 113 mV, and down shares of 0.0375 V_CAL remove only about 4 mV a period, so a noiseless count of the loop's periods (arithmetic of the review, which no project script repeats) reaches the fine step in period 17. With two settling periods and the step hold, the loop run takes about 615 clocks against the plan's 450 to 550.
      - medium
      - The loop bench budgets about 620 clocks at ss and 0.35 V, or the integrator gets a larger down share at low V_CAL.
      - The ``unbuilt:bench/loop`` row of ``signoff/pending``. The loop bench and the sizing code are not built.
