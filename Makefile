@@ -16,12 +16,12 @@ LEAVES := dstage_pair dstage_dummy vcdl_branch pd_flop cap_unit rectifier_stage 
           guard_ring_n dstage_single dstage_offset ved_branch vcal_branch
 CELLS  := $(LEAVES) guard_ring_p_wide guard_ring_n_wide abutment_row
 TILES  := vcdl_5 vcdl_10 vcdl_pair_5 vcdl_pair_10 detector_4 detector_20 cap_array_11x11 cap_array_5x6 \
-          vcdl_5_ring_p cap_array_5x6_ring_n
+          vcdl_5_ring_p cap_array_5x6_ring_n socl_timer socl_logic
 MAGS   := $(CELLS:%=build/mag/%.mag) $(TILES:%=build/mag/%.mag)
 
 # ----------------------------------------------------------------- targets ---
 .PHONY: all layouts signoff test own-tests checks stage-tolerance stage-cpu tile-solver switch-leakage rectifier-choice \
-        junction-average pd-tolerance ring-leakage detector-transient cost-fit cost-check clean
+        junction-average pd-tolerance ring-leakage detector-transient cost-fit cost-check logic-sequence clean
 
 all: layouts signoff
 
@@ -69,17 +69,32 @@ build/mag/guard_ring_n.mag build/mag/guard_ring_n_wide.mag &: leaves/guard_ring_
 build/mag/abutment_row.mag: tests/cases/abutment_row.tcl build/mag/dstage_pair.mag build/mag/dstage_dummy.mag
 	$(call paint,abutment_row)
 
+# ------------------------------------------------------------- kit cells ---
+# The kit's standard cells that the logic places, saved from the kit's GDS
+# at build time and never committed
+LOGIC     := blocks/socl_logic.spice
+KIT_CELLS := $(sort $(shell sed -n 's/^[Xx].*[[:space:]]\(sg13g2_[[:alnum:]_]*\)[[:space:]]*$$/\1/p' $(LOGIC)))
+KIT_MAGS  := $(KIT_CELLS:%=build/mag/%.mag)
+
+$(KIT_MAGS) &: magic/kit_cells.tcl magic/project.magicrc $(LOGIC)
+	@mkdir -p build/mag build/log
+	KIT_CELLS="$(KIT_CELLS)" $(MAGIC) magic/kit_cells.tcl </dev/null >build/log/kit_cells.magic.log 2>&1 \
+	    || { cat build/log/kit_cells.magic.log; exit 1; }
+	@for mag in $(KIT_MAGS); do test -s $$mag || { echo "no layout $$mag"; cat build/log/kit_cells.magic.log; exit 1; }; done
+
 # ------------------------------------------------------------------ tiles ---
 # contents CELL: what a ring around a built cell waits for
 contents = leaves/guard_ring.tcl build/mag/$(1).mag \
            $(if $(filter $(1),$(TILES)),build/tiles/$(1).spice,leaves/$(1).spice)
 
 # tile CELL,TILER,PARAMETERS: the tiler writes the layout and the netlist.
-# The ring tiler's first parameter is its contents.
+# The ring tiler's first parameter is its contents, and the row tiler's is
+# its netlist.
 define tile
 build/mag/$(1).mag build/tiles/$(1).spice &: tilers/$(2).tcl tilers/tile.tcl tilers/vcdl.tcl \
         leaves/dstage_pair.tcl magic/draw.tcl magic/project.magicrc $$(LEAVES:%=build/mag/%.mag) \
-        $(if $(filter ring_wrap,$(2)),$(call contents,$(firstword $(3))))
+        $(if $(filter ring_wrap,$(2)),$(call contents,$(firstword $(3)))) \
+        $(if $(filter stdcell_row,$(2)),$$(KIT_MAGS) $(firstword $(3)))
 	@mkdir -p build/log
 	TILE=$(1) TILE_ARGS="$(3)" $$(MAGIC) tilers/$(2).tcl </dev/null >build/log/$(1).magic.log 2>&1 \
 	    || { cat build/log/$(1).magic.log; exit 1; }
@@ -108,6 +123,11 @@ $(eval $(call tile,cap_array_5x6,cap_array,5 6 2))
 # ring, each at the least clearance of its kind
 $(eval $(call tile,vcdl_5_ring_p,ring_wrap,vcdl_5 p 1.80))
 $(eval $(call tile,cap_array_5x6_ring_n,ring_wrap,cap_array_5x6 n 0.60))
+
+# the loop's timer in one row, and the whole logic in the eight rows that
+# give it the least area
+$(eval $(call tile,socl_timer,stdcell_row,$(LOGIC) socl_timer 1))
+$(eval $(call tile,socl_logic,stdcell_row,$(LOGIC) socl_logic 8))
 
 signoff: layouts
 	signoff run signoff/leaves.toml
@@ -329,6 +349,34 @@ ring-leakage:
 	        -e "s|^.option gmin|.temp $$temp\n.option gmin|" benches/ring_leakage.sp >build/study/ring_leakage/probe.sp; \
 	    echo "$${size%/*} x $${size#*/}, $$temp C: $$(cd build/study/ring_leakage && ngspice -b probe.sp 2>&1 | grep '^supply')"; \
 	done; done
+
+# The logic bench over six counting periods, which reach the fine step and
+# a reversal there, on the extracted socl_logic at every corner and supply
+# given in LOGIC_POINTS, STUDY_JOBS at a time. CI runs its first three.
+LOGIC_STUDY  := build/study/logic_sequence
+LOGIC_POINTS ?= tt_0.4 tt_0.35 tt_0.5 ss_0.4 ss_0.35 ss_0.5 ff_0.4 ff_0.35 ff_0.5
+
+logic-sequence: layouts
+	$(call study,logic_sequence)
+	@signoff extract signoff/tiles.toml socl_logic >$(LOGIC_STUDY)/extract.log 2>&1 \
+	    || { cat $(LOGIC_STUDY)/extract.log; exit 1; }
+	@for point in $(LOGIC_POINTS); do \
+	    corner=$${point%_*}; supply=$${point#*_}; mkdir -p $(LOGIC_STUDY)/$$point; \
+	    cp $(SPICEINIT) build/extracted/socl_logic.spice $(LOGIC_STUDY)/$$point/; \
+	    { echo "* Logic bench over six periods at $$corner and $$supply V"; \
+	      echo ".lib cornerMOSlv.lib mos_$$corner"; echo ".temp 27"; \
+	      sed -e '1d' -e '/^\.lib /d' -e 's|^\.include .*socl_logic.spice|.include socl_logic.spice|' \
+	          -e "s|^\.param vdd .*|.param vdd     = $$supply|" -e 's|^\.param periods .*|.param periods = 6|' \
+	          benches/logic.sp; } >$(LOGIC_STUDY)/$$point/run.sp; \
+	done
+	@echo $(LOGIC_POINTS) | tr ' ' '\n' | \
+	    xargs -P $(STUDY_JOBS) -I{} sh -c 'cd $(LOGIC_STUDY)/{} && ngspice -b run.sp >run.log 2>&1 || true'
+	@for point in $(LOGIC_POINTS); do \
+	    echo "---- $$point"; \
+	    grep -E '^(co_period_[0-9]|step_units_[0-9]|period_clocks|up_clock|down_clock|precharge_us|gap_ns|current_na|leakage_na) = ' \
+	        $(LOGIC_STUDY)/$$point/run.log | tr '\n' ' '; echo; \
+	    SIGNOFF_DIR=$(LOGIC_STUDY)/$$point python3 benches/switching_current.py --cells $(LOGIC_STUDY)/$$point/socl_logic.spice; \
+	done
 
 clean:
 	rm -rf build

@@ -203,3 +203,89 @@ def test_wrapper_refuses_contents_unlike_their_netlist(tmp_path, netlist):
     assert result.returncode != 0
     assert not mag.exists()
     assert not spice.exists()
+
+
+# ------------------------------------------------------------ stdcell rows ---
+LOGIC = ROOT / "blocks/socl_logic.spice"
+
+# Two levels of the file's own subcircuits, a cell that is not in the kit
+# and an inverter short of a pin
+NETLIST = """\
+.subckt pair A Y VDD VSS
+X1 MID A VDD VSS sg13g2_inv_1
+X2 Y MID VDD VSS sg13g2_inv_1
+.ends pair
+
+.subckt chain A Y VDD VSS
+Xfirst  A MID VDD VSS pair
+Xsecond MID Y VDD VSS pair
+.ends chain
+
+.subckt foreign A Y VDD VSS
+X1 Y A VDD VSS sg13g2_nokit_1
+.ends foreign
+
+.subckt short A Y VDD VSS
+X1 Y A VDD sg13g2_inv_1
+.ends short
+"""
+
+
+def rows(tmp_path, cell, arguments):
+    """The row tiler in a scratch folder that sees the saved kit cells."""
+    mags = tmp_path / "build/mag"
+    mags.mkdir(parents=True, exist_ok=True)
+    for mag in (ROOT / "build/mag").glob("sg13g2_*.mag"):
+        (mags / mag.name).symlink_to(mag)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    return tile(tmp_path, "stdcell_row", cell, arguments)
+
+
+def kit_cells_of(path, circuit):
+    body = re.search(rf"^\.subckt {circuit} .*?^\.ends", path.read_text(), re.M | re.S).group(0)
+    return collections.Counter(line.split()[-1] for line in body.splitlines() if line.startswith("X"))
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_timer_rows_place_what_their_netlist_holds(tmp_path, count):
+    result, mag, spice = rows(tmp_path, "timer", f"{LOGIC} socl_timer {count}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    expected = kit_cells_of(LOGIC, "socl_timer")
+    assert leaves_of_layout(mag) == expected
+    assert leaves_of_netlist(spice) == expected
+    assert "DRC errors in Magic: 0" in result.stdout
+
+    ports = re.search(r"^\.subckt socl_timer (.*)$", LOGIC.read_text(), re.M).group(1).split()
+    assert f".subckt timer {' '.join(ports)}\n" in spice.read_text()
+    assert [name for name, _ in port_labels(mag)] == ports
+
+
+def test_rows_flatten_the_files_subcircuits(tmp_path):
+    result, mag, spice = rows(tmp_path, "chain", "cells.spice chain 2")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in spice.read_text().splitlines() if line.startswith("X")]
+    assert lines == ["Xfirst_1 first_MID A VDD VSS sg13g2_inv_1",
+                     "Xfirst_2 MID first_MID VDD VSS sg13g2_inv_1",
+                     "Xsecond_1 second_MID MID VDD VSS sg13g2_inv_1",
+                     "Xsecond_2 Y second_MID VDD VSS sg13g2_inv_1"]
+    assert leaves_of_layout(mag) == {"sg13g2_inv_1": 4}
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ("absent.spice chain 1", "no netlist absent.spice"),
+    ("cells.spice missing 1", "holds no subcircuit missing"),
+    ("cells.spice chain 0", "rows must be a whole number"),
+    ("cells.spice chain 1.5", "rows must be a whole number"),
+    ("cells.spice chain two", "rows must be a whole number"),
+    ("cells.spice chain 5", "5 rows for 4 cells"),
+    ("cells.spice chain", "parameters are a netlist, a subcircuit and a row count"),
+    ("cells.spice foreign 1", "sg13g2_nokit_1 is neither a kit cell nor a subcircuit of cells.spice"),
+    ("cells.spice short 1", "sg13g2_inv_1 has 4 pins, not 3"),
+])
+def test_rows_refuse_bad_parameters(tmp_path, arguments, message):
+    result, mag, spice = rows(tmp_path, "bad", arguments)
+    assert result.returncode != 0
+    assert message in result.stdout
+    assert not mag.exists()
+    assert not spice.exists()
+

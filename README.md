@@ -20,7 +20,7 @@ The configurations are listed in the following table.
 | configuration | content |
 |---|---|
 | `signoff/leaves.toml` | the leaf cells, a short abutted row of them and their benches, at the corners tt, ss and ff |
-| `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction (capacitance only on the capacitor arrays), the tile bench on the core's VCDL pair, the cost-fit bench on the circuits of the cost model, the detector bench on both detectors and the capacitor-array bench on both arrays |
+| `signoff/tiles.toml` | the tiler outputs at two sizes each, with RC extraction (capacitance only on the capacitor arrays and the loop logic), the tile bench on the core's VCDL pair, the cost-fit bench on the circuits of the cost model, the detector bench on both detectors, the capacitor-array bench on both arrays and the logic bench on the loop logic |
 | `signoff/wurx.limits.toml` | the locked specification of the core, copied unchanged |
 
 Both runs end in `SIGNOFF OPEN` today. The leaves fail only the LVS of the four guard-ring cells, under a `tool:` row, and the tiles fail only their unmet design rows `tuning_sense_vcdl2`, `tuning_sense_vcdl2_supply`, `calrange_window_supply` and `pair_cost`.
@@ -47,9 +47,10 @@ The build needs the tools below. All of them except the Python packages are part
 
 | folder | content |
 |---|---|
-| `magic/` | project magicrc and the drawing procedures shared by every painter |
+| `magic/` | project magicrc, the drawing procedures shared by every painter, and the script that saves the kit's standard cells as read-only views of its GDS at build time |
 | `leaves/` | one painter and one SPICE netlist per leaf |
 | `tilers/` | Magic Tcl tilers, which write a layout and its netlist from the same parameters |
+| `blocks/` | hand-written netlists of the blocks that a tiler places, such as the loop logic of kit standard cells |
 | `benches/` | ngspice decks and the post scripts; the build copies the kit's `.spiceinit` beside them |
 | `checks/` | own layout checks: the kit's KLayout LVS deck on every cell, and the guard-ring and shield check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
