@@ -41,10 +41,11 @@ def last_time(times):
     return times[-1]
 
 
-def take_clocks(line, clocks):
-    """Add the count of a 'NAME_clocks = N' line; False for any other."""
+def take_clocks(line, clocks, name=None):
+    """Add the count of a 'NAME_clocks = N' line, of the given NAME only
+    where one is given; False for any other."""
     match = CLOCKS.match(line)
-    if not match:
+    if not match or (name is not None and match[1] != name):
         return False
     if not CLOCK_COUNT.match(match[2]):
         raise LogError(f"unparsed clock count: {line.strip()}")

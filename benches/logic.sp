@@ -7,7 +7,7 @@
 .param vdd     = 0.4
 .param period  = 500u
 .param edge    = 10n
-.param periods = 3
+.param periods = 2
 
 * ---------------------------------------------------------------- stimuli ---
 * The clock rises at an eighth of a period and is sampled by the logic
@@ -75,10 +75,10 @@ echo ref_source_p_ff = $&source_p_ff
 * which ngspice stops at the next clock edge.
 let t_out = period / 4
 let t_end = (32 * periods + 8) * period
-let clocks = 32 * periods + 8
 tran $&t_out $&t_end 0 5u
 rusage trantime traniter accept equations
 inventory
+let clocks = 32 * periods + 8
 echo logic_clocks = $&clocks
 
 let supply = v(vdd)
@@ -130,6 +130,7 @@ echo share_us = $&share_us
 * --------------------------------------------------------------- currents
 * period 2 with the up share that follows period 1, and the last two
 * periods of the stopped clock
+let t_end = (32 * periods + 8) * period
 let t_from = 32.5 * period
 let t_to = 64.5 * period
 meas tran i_period avg i(vsup) from=$&t_from to=$&t_to

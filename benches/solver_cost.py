@@ -83,7 +83,7 @@ def read_inventory(lines, start):
     return devices
 
 
-def read_counts(text):
+def read_counts(text, clock_name=None):
     lines = text.splitlines()
     times, clocks, inventories = [], [], []
     counts = {"Transient iterations": [], "Accepted timepoints": [], "Circuit Equations": []}
@@ -97,7 +97,7 @@ def read_counts(text):
         elif line.strip() == "Circuit Inventory":
             inventories.append(read_inventory(lines, index))
         else:
-            take_clocks(line, clocks)
+            take_clocks(line, clocks, clock_name)
 
     for name, values in counts.items():
         if len(values) != len(times):

@@ -194,7 +194,8 @@ def main(argv):
     try:
         with open(options.log, errors="replace") as handle:
             text = handle.read()
-        counts = read_counts(text)
+        # the bench also prints period_clocks, a figure and no clock count
+        counts = read_counts(text, "logic")
         figures = read_figures(text)
         with open(options.deck, errors="replace") as handle:
             (name, nets, instance), driven = read_bench(handle.read())

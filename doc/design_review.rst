@@ -224,6 +224,12 @@ The plan's third review read the calibration range and the CI budget by hand cal
      - The fault widens the device to 16 um at 4 um length, in a variant of the pair cell four pitches wider, which raises d by 0.197 at tt.
      - The fault ``vcdl2_nmos_widened_tile`` of ``signoff/tiles.toml``, which must fail ``calrange_window``.
 
+   * - D9
+     - At 0.4 V ngspice did not simulate the kit's flip-flops faithfully with the tolerances of the other benches. With a clock edge of 1 us at their pins, toggling ``sg13g2_dfrbp_1``, ``dfrbp_2``, ``dfrbpq_1``, ``sdfbbp_1`` and ``sdfrbp_1`` captured on the falling edge at ff or stopped with "timestep too small" on a latch node at tt, ss and ff, and the outcome moved with the options (default, ``reltol=1e-4 trtol=1``, gear, ``chgtol``, ``itl4``, ``cshunt``). Only ``reltol=1e-5 trtol=1`` with a 5 us step cap toggled right at all six corner and supply points tried. Without a step cap the whole logic, clocked through one inv_1, stopped at clock 125 at ss and 0.35 V and at ss and 0.5 V (one-off probes of the schematic netlists).
+     - high
+     - The logic buffers its clock through an inv_1, an inv_2 and an inv_4, the logic bench drives a clock edge of 10 ns, and it runs gear with ``reltol=1e-4``, ``trtol=1``, KLU and a 5 us step cap. With these the timer alone counted right at all nine corner and supply points over 70 clocks (one-off probes), and the logic over six periods at tt, ss and 0.35 V and ff and 0.5 V (``make logic-sequence``). Larger steps let the floating nodes of the latches drift.
+     - The logic rows of ``signoff/tiles.toml`` at every corner and supply. The loop bench will need the same settings on the whole core, which sets its cost (R11).
+
 6 Findings of the Plan's Fourth Review
 ======================================
 

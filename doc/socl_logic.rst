@@ -58,3 +58,39 @@ STEP1-4  out  1 where the C_s group of 1, 2, 4 and 8 units is in use
 VDD      --   supply
 VSS      --   ground
 =======  ===  ================================================================
+
+3 Layout
+========
+
+The stdcell-row tiler (``tilers/stdcell_row.tcl``) places the cells of one subcircuit of a hand-written netlist in rows, in the netlist's order, and flattens the file's own subcircuits on the way. The kit's layouts are read from its GDS at build time as read-only views (``magic/kit_cells.tcl``), so no kit layout enters the repository, and their pins are taken from the kit's LEF. The cells hold their own substrate and well taps under the rails. A routing channel lies above each row. Every pin rises on a Metal2 stub to a Metal3 trunk, the trunks are assigned to tracks by the left-edge algorithm, and a net with pins in several rows joins its trunks on a Metal4 connector. The rails of the rows meet on a VDD and a VSS strap right of the rows, and the signal ports lie at the left edge on their trunks. The tiler writes the netlist from the same cell list, with an ``.include`` of the kit's transistor netlists, which the KLayout LVS check needs.
+
+The two tiles are given in the following table. The areas are those of ``signoff run signoff/tiles.toml``, and the logic lies within the 3000 um2 of architecture section 4.2. Eight rows gave the least area of the one to eleven tried.
+
+============  ====  ================  ========  ========================
+tile          rows  size (um)         area um2  content
+============  ====  ================  ========  ========================
+socl_logic    8     39.63 x 52.93     2095      the whole logic, 42 cells
+socl_timer    1     88.56 x 7.57      664.6     the timer alone, 12 cells
+============  ====  ================  ========  ========================
+
+Both are DRC and LVS clean in sign-off and match in the kit's KLayout LVS deck (``make checks``). They are extracted with capacitance only, because at 2 kHz the wiring resistance moves no edge that the bench reads, while RC extraction adds 2617 resistors and about 1400 nodes to the 2353 equations of the schematic.
+
+4 Logic Bench
+=============
+
+The logic bench (``benches/logic.sp``) drives the extracted ``socl_logic`` with an ideal 2 kHz clock of 10 ns edges and an ideal PD_O that changes a quarter period after each rising edge, where the phase detector would have resolved. RST_N is released before the first clock. The clock rises at an eighth of a period, so sample k is taken at (k + 5/8) periods. CO and the step state are read a quarter period after each period's last sample.
+
+The PD_O events of each counting period are given in the following table with the CO and step that they must give. Periods 1 and 2 run in sign-off at every corner and supply. The same deck runs all six periods outside CI (``make logic-sequence``), because the logic costs about 10 CPU-seconds a clock (section 6).
+
+======  ==============================================  ====  ====  ============================================
+period  PD_O = 1 events                                 CO    step  case
+======  ==============================================  ====  ====  ============================================
+1       2, the second in the 32nd clock                 1     16    a period of 31 clocks would leave CO low
+2       1, in the 32nd clock, and 1 in period 3's first  0     8     exactly C_TH, and no 33rd clock
+3       3, the first in the first clock                 1     4     second reversal
+4       0                                               0     2     third reversal
+5       32                                              1     1     saturating count, fine step reached
+6       0                                               0     1     a reversal at the fine step halves nothing
+======  ==============================================  ====  ====  ============================================
+
+The bench also prints ``period_clocks`` from the first rise and fall of CO, the clock of the first up and down precharge within the period that follows the update (``up_clock``, ``down_clock``, the quiet half lies between 0.625 and 1.125), the precharge pulse and the gap between its end and the share, the supply current averaged over period 2 with the up share that precedes it, the leakage current over the last two periods of a stopped clock, and the solver counts of the transient.

@@ -110,3 +110,12 @@ def test_script_total_fails_on_bad_log(name):
     done = run("--total", str(CASES / name))
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# ------------------------------------------------------------ named counts ---
+def test_named_count_skips_other_clock_figures():
+    clocks = []
+    assert not cpu_per_clock.take_clocks("period_clocks = 32", clocks, "logic")
+    assert cpu_per_clock.take_clocks("logic_clocks = 72", clocks, "logic")
+    assert cpu_per_clock.take_clocks("period_clocks = 32", clocks)
+    assert clocks == [72, 32]

@@ -116,3 +116,18 @@ def test_garbled_input_fails(case, path, old, new, says):
     assert result.returncode == 1
     assert says in result.stderr
     assert "current_hand_ratio" not in figures
+
+
+def test_period_figure_is_no_clock_count(case):
+    # the logic bench prints period_clocks beside its own clock count
+    edit(case / "run.log", "logic_clocks = 10", "logic_clocks = 10\nperiod_clocks = 32")
+    result, figures = run(case)
+    assert result.returncode == 0, result.stderr
+    assert figures["cpu_s_per_clock"] == pytest.approx(2.0)
+
+
+def test_empty_clock_count_fails(case):
+    edit(case / "run.log", "logic_clocks = 10", "logic_clocks =\nperiod_clocks = 32")
+    result, figures = run(case)
+    assert result.returncode == 1
+    assert "clock counts" in result.stderr
