@@ -70,9 +70,9 @@ echo ref_gate_p_ff = $&gate_p_ff
 echo ref_drain_p_ff = $&drain_p_ff
 echo ref_source_p_ff = $&source_p_ff
 
-* Output step of a quarter period for the sampled waveforms. Larger time
-* steps let the floating nodes of the flip-flops' latches drift, after
-* which ngspice stops at the next clock edge.
+* Output step of a quarter period for the sampled waveforms. Without the
+* 5 us step cap ngspice stopped at a later clock edge on a latch node of
+* the flip-flops.
 let t_out = period / 4
 let t_end = (32 * periods + 8) * period
 tran $&t_out $&t_end 0 5u

@@ -109,7 +109,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The CI table left out the fault runs and assumed a cost per clock that the extracted lines alone already reach, so the whole CI came to about 430 CPU-minutes.
      - high
      - A budget of 1.5 CPU-seconds a clock for the core and 550 clocks a run, the fault runs in the table, an mc bench that judges each sample at the two window edges only, and the cost of the lines and of the logic measured before the core is assembled.
-     - The row ``pair_cost`` of ``signoff/tiles.toml`` at 2 s a clock, half of the core's 4 s, on the cost predicted from the tile bench's solver counts (R21), unmet at 3.33 to 3.56 s at tt, ss and ff (``signoff run signoff/tiles.toml``) and listed in ``signoff/pending``, and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The cost of the logic and a timed CI run on 2 cores are not built.
+     - The row ``pair_cost`` of ``signoff/tiles.toml`` at 2 s a clock, half of the core's 4 s, on the cost predicted from the tile bench's solver counts (R21), unmet at 3.33 to 3.56 s at tt, ss and ff (``signoff run signoff/tiles.toml``) and listed in ``signoff/pending``, and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The extracted loop logic alone costs 10.1 to 13.1 CPU-seconds a clock on its logic bench at the settings of D9 (``signoff run signoff/tiles.toml``), about eight times the budget of the whole core, which is a finding against this fix. A timed CI run on 2 cores is not built.
    * - R12
      - The hold-leakage rule covered one counting period at ff. The step measurement holds V_CAL for several periods, the tuned gate of the VCDL2 branch gives 0.66 pA at tt and 2.2 pA at ff into C_H, and at ss and 0.35 V a counting period lasts about 162 ms.
      - high
@@ -119,7 +119,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The current was allocated at tt, but the branch currents are 3.4 times larger at ff, where parts on their tt targets draw about 69 nA before the logic's leakage.
      - medium
      - The allocation is made at ff, 27 C and 0.4 V, and the current bench runs ff first.
-     - The current row at ff and the logic bench's current at tt and ff: not built.
+     - The logic bench's current at 27 C and 0.4 V is 3.17 nA at tt and 27.5 nA at ff, against the 15 nA that the allocation gives the logic at ff, and its stopped-clock leakage at 0.4 V and 85 C is 40.1 nA at tt and 260 nA at ff (``signoff run signoff/tiles.toml``, and a one-off run of the same deck at 85 C). The logic is over its allocation, a finding. The current row at ff is not built.
 
 4 Findings of the Plan's Third Review
 =====================================
@@ -227,7 +227,7 @@ The plan's third review read the calibration range and the CI budget by hand cal
    * - D9
      - At 0.4 V ngspice did not simulate the kit's flip-flops faithfully with the tolerances of the other benches. With a clock edge of 1 us at their pins, toggling ``sg13g2_dfrbp_1``, ``dfrbp_2``, ``dfrbpq_1``, ``sdfbbp_1`` and ``sdfrbp_1`` captured on the falling edge at ff or stopped with "timestep too small" on a latch node at tt, ss and ff, and the outcome moved with the options (default, ``reltol=1e-4 trtol=1``, gear, ``chgtol``, ``itl4``, ``cshunt``). Only ``reltol=1e-5 trtol=1`` with a 5 us step cap toggled right at all six corner and supply points tried. Without a step cap the whole logic, clocked through one inv_1, stopped at clock 125 at ss and 0.35 V and at ss and 0.5 V (one-off probes of the schematic netlists).
      - high
-     - The logic buffers its clock through an inv_1, an inv_2 and an inv_4, the logic bench drives a clock edge of 10 ns, and it runs gear with ``reltol=1e-4``, ``trtol=1``, KLU and a 5 us step cap. With these the timer alone counted right at all nine corner and supply points over 70 clocks (one-off probes), and the logic over six periods at tt, ss and 0.35 V and ff and 0.5 V (``make logic-sequence``). Larger steps let the floating nodes of the latches drift.
+     - The logic buffers its clock through an inv_1, an inv_2 and an inv_4, the logic bench drives a clock edge of 10 ns, and it runs gear with ``reltol=1e-4``, ``trtol=1``, KLU and a 5 us step cap. With these the timer alone counted right at all nine corner and supply points over 70 clocks (one-off probes), and the logic over six periods at tt and 0.4 V, ss and 0.35 V and ff and 0.5 V (``make logic-sequence``). Without the step cap ngspice stopped on a latch node at a later clock edge.
      - The logic rows of ``signoff/tiles.toml`` at every corner and supply. The loop bench will need the same settings on the whole core, which sets its cost (R11).
 
 6 Findings of the Plan's Fourth Review
