@@ -17,7 +17,7 @@ The step state is a thermometer of four flip-flops, one for each C_s group beyon
 
 The share window is the quiet half of the clock after the first clock of a period. It opens at the falling edge, when CO has been stable for a whole clock and no edge is in flight, and closes at the next rising edge. A flip-flop on the rising edge (ARMED) samples FIRST, and the window is ARMED, CLK_N, CAL_EN and VALID together. The precharge pulse lasts two delay cells from the window's start, and the share starts one buffer delay after the pulse ends and lasts to the window's end. C_s is precharged to VDD (PRE_UP) after a period with CO high and to VSS (PRE_DN) after one with CO low. CAL_EN = 0 holds the window closed, so V_CAL is held.
 
-The clock is buffered by an inv_1, an inv_2 and an inv_4 before it reaches the nine flip-flops on the falling edge. With one inv_1 the clock edge of a few hundred nanoseconds at ss and 0.35 V let ngspice stop on the flip-flops' latch nodes ("timestep too small"), and the same flip-flops captured on the wrong edge at ff with looser tolerances (section 5).
+The clock is buffered by an inv_1, an inv_2 and an inv_4 before it reaches the nine flip-flops on the falling edge. With one inv_1 the clock edge of a few hundred nanoseconds at ss and 0.35 V let ngspice stop on the flip-flops' latch nodes ("timestep too small"), and the same flip-flops captured on the wrong edge at ff with looser tolerances (section 7).
 
 The cells are given in the following table.
 
@@ -73,7 +73,7 @@ socl_logic    8     39.63 x 52.93     2095      the whole logic, 42 cells
 socl_timer    1     88.56 x 7.57      664.6     the timer alone, 12 cells
 ============  ====  ================  ========  ========================
 
-Both are DRC and LVS clean in sign-off and match in the kit's KLayout LVS deck (``make checks``). They are extracted with capacitance only, because at 2 kHz the wiring resistance moves no edge that the bench reads, while RC extraction adds 2617 resistors and about 1400 nodes to the 2353 equations of the schematic.
+Both are DRC and LVS clean in sign-off and match in the kit's KLayout LVS deck (``make checks``). They are extracted with capacitance only, because at 2 kHz the wiring resistance moves no edge that the bench reads, while RC extraction adds 2617 resistors and about 1400 nodes (a one-off ``signoff extract`` with RC) to the 2353 equations of the schematic (a one-off run of the bench on the schematic netlist).
 
 4 Logic Bench
 =============
@@ -118,7 +118,7 @@ The six-period sequence of section 4 was run once outside CI at tt and 0.4 V, ss
 6 Current and Leakage
 =====================
 
-The hand value of the current is the stopped-clock leakage plus the charge C V of every node that rises in the same window, over the window. The node capacitance is the extracted wiring plus, for each transistor terminal on the node, the op-point capacitance per um of width of a reference NMOS and PMOS at mid-rail (gate: intrinsic and both overlaps, drain and source: junction and overlap), so a gate-drain overlap counts on both of its nodes. The rising nodes are counted on the waveforms sampled every quarter period (``benches/switching_current.py``). The current lies within 0.92 to 1.01 of the hand value at every point, and at ss, where switching is half of it, the switched charge alone lies 16 % above the measured difference. Crowbar current through the slow edges is left out of the hand value.
+The hand value of the current is the stopped-clock leakage plus the charge C V of every node that rises in the same window, over the window. The node capacitance is the extracted wiring plus, for each transistor terminal on the node, the op-point capacitance per um of width of a reference NMOS and PMOS at mid-rail (gate: intrinsic and both overlaps, drain and source: junction and overlap), so a gate-drain overlap counts on both of its nodes. The rising nodes are counted on the waveforms sampled every quarter period (``benches/switching_current.py``). The current lies within 0.92 to 1.01 of the hand value at every point in the sign-off run of section 5, and at ss, where switching is half of it, the switched charge alone lies 16 % above the measured difference. Crowbar current through the slow edges is left out of the hand value.
 
 The logic's current at ff, 27 C and 0.4 V is 27.5 nA, against the 15 nA that architecture section 4.1 allocates to it at ff (finding R13), and nearly all of it is leakage (27.0 nA). At tt it is 3.17 nA. The leakage at 85 C, with the clock stopped after two periods, is 40.1 nA at tt and 260 nA at ff (a one-off run of the same deck at 0.4 V and 85 C on the extracted tile), so at ff and 85 C the logic alone leaks more than twice the 100 nA of the core's stretch row for 85 C. The ten ``dfrbp_1`` and four ``dfrbpq_1`` flip-flops carry most of it, about 1.0 to 1.1 nA each at ff and 27 C in a one-off probe of single cells, and the logic holds no flip-flop that the loop could do without.
 
