@@ -211,7 +211,7 @@ The plan's third review read the calibration range and the CI budget by hand cal
    * - D6
      - On the resized pair the authority A of V_CAL runs from 0.218 at ss and 0.35 V to 0.349 at tt and 0.5 V, while d stays between 0.133 and 0.154, so A - d at ss and 0.35 V is 0.082 against the 0.125 of 2.5 sigma_ln. There the bias rail sits at 38 mV, the mirror diode leaves saturation, and the starving devices follow the branch current with an exponent of 0.68 against 0.84 to 1.04 at the other points (a one-off DC probe of the schematic branch with a replica starving device). d is a ratio of stage counts and does not follow. With m = 5, A - d must lie between 0.125 and s, about 0.20, so no cut fits all nine points. Four simulated designs, one of them with four stages, each missed at ss and 0.35 V.
      - high
-     - None within the present stage. The cut is set so that A - d lies midway between 2.5 sigma_ln and s at tt and 0.4 V, and s - (A - d) stays above 0 at every point, so that the widened-NMOS faults stay catchable. The balance still lies inside the window at ss and 0.35 V, by 1.7 sigma_ln.
+     - None within the present stage. The cut is set so that A - d lies midway between 2.5 sigma_ln and s at tt and 0.4 V, and s - (A - d) stays above 0 at every point, so that the widened-NMOS faults stay catchable. The balance still lies inside the window at ss, 0.35 V and 27 C, by 1.7 sigma_ln.
      - Row ``calrange_window_supply``, unmet at ss and 0.35 V and listed in ``signoff/pending`` with the four designs in the datasheet of the VCDL tiles, section 4. The bench prints ``delay_exponent`` at every corner and supply.
    * - D7
      - A VCDL2 stack of 0.3 um width against a VCDL1 stack of 0.15 um, at the same width over length, moved d from -0.15 at ff to 0.41 at ss on the schematic, because the corners move the narrow-width current differently.
@@ -229,6 +229,11 @@ The plan's third review read the calibration range and the CI budget by hand cal
      - high
      - The logic buffers its clock through an inv_1, an inv_2 and an inv_4, the logic bench drives a clock edge of 10 ns, and it runs gear with ``reltol=1e-4``, ``trtol=1``, KLU and a 5 us step cap. With these the timer alone counted right at all nine corner and supply points over 70 clocks (one-off probes), and the logic over six periods at tt and 0.4 V, ss and 0.35 V and ff and 0.5 V (``make logic-sequence``). Without the step cap ngspice stopped on a latch node at a later clock edge.
      - The logic rows of ``signoff/tiles.toml`` at every corner and supply. The loop bench will need the same settings on the whole core, which sets its cost (R11).
+   * - D10
+     - At 85 C and 0.35 V, A falls below d at ss and in some mismatch samples at ff, so no balance lies inside the calibration window.
+     - high
+     - None yet.
+     - A one-off run outside CI, listed in ``signoff/pending``.
 
 6 Findings of the Plan's Fourth Review
 ======================================

@@ -48,7 +48,7 @@ VSS    Metal1   bottom rail               ground
 3 Performance
 =============
 
-The phase-detector bench drives D and CK with linear ramps of 8 us (6.4 us from 10 to 90 %), slower than the end of a VCDL line at ss and 0.35 V, which rises in 3.9 us from 10 to 90 % on the extracted stage bench (``end_rise_us`` of the same sign-off run). A fast clock at 2 us first loads Q with the level opposite to the decision expected. The slow ramps start at 100 us and fall half a 2 kHz period later. The offset is the time by which D must lead CK for Q = 1, found by bisection to 0.5 ns after a previous 0 and after a previous 1. Their mean is the offset and their difference the hysteresis. Decisions are then made at 1000, 100, 10, 3 and 1 ns either side of the offset and read 30 us after the clock's mid-swing, and the smallest step decided correctly both ways, with every larger one, is the resolution. The current is averaged over one 2 kHz period. The figures come from ``signoff run signoff/leaves.toml`` on the cell extracted by Magic, at 27 C.
+The phase-detector bench drives D and CK with linear ramps of 8 us (6.4 us from 10 to 90 %), slower than the end of a VCDL line at ss and 0.35 V, which rises in 3.9 us from 10 to 90 % on the extracted stage bench (``end_rise_us`` of the same sign-off run). A fast clock at 2 us first loads Q with the level opposite to the decision expected. The slow ramps start at 100 us and fall half a 2 kHz period later. The bench finds the arrival time of D less that of CK at which Q turns to 1, by bisection to 0.5 ns, once after a previous 0 and once after a previous 1. Their mean is the offset and their difference the hysteresis. Decisions are then made at 1000, 100, 10, 3 and 1 ns either side of the offset and read 30 us after the clock's mid-swing, and the smallest step decided correctly both ways, with every larger one, is the resolution. The current is averaged over one 2 kHz period. The figures come from ``signoff run signoff/leaves.toml`` on the cell extracted by Magic, at 27 C.
 
 ===================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =====
 figure               tt 0.35  tt 0.4   tt 0.5   ss 0.35  ss 0.4   ss 0.5   ff 0.35  ff 0.4   ff 0.5   unit

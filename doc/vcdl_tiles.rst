@@ -144,7 +144,7 @@ four stages (m = 4), 0.15/10 um stacks, diode 2/16          0.19    0.037       
 0.185/12.25 um stacks, diode 4/32 (drawn)                   0.14    0.078          0.200            0.208
 ==========================================================  ======  =============  ===============  ==========
 
-The extracted pair gives 0.082 at ss and 0.35 V. Four stages raise s to about 0.26 but also d to about 0.19, so A - d at ss and 0.35 V falls further. The row ``calrange_window_supply`` therefore stays unmet at that point and is listed in ``signoff/pending``. The balance of a pair at ss and 0.35 V still lies inside the window, because A - d stays above 0 by 1.7 sigma_ln, so the spec's lock row at 0.35 V does not depend on it. Only the mismatch margin there is short.
+The extracted pair gives 0.082 at ss and 0.35 V. Four stages raise s to about 0.26 but also d to about 0.19, so A - d at ss and 0.35 V falls further. The row ``calrange_window_supply`` therefore stays unmet at that point and is listed in ``signoff/pending``. At 27 C the balance of a pair at ss and 0.35 V still lies inside the window, because A - d stays above 0 by 1.7 sigma_ln, so the spec's lock row at 0.35 V does not depend on it. Only the mismatch margin there is short.
 
 The fault ``vcdl2_nmos_widened_tile`` of ``signoff/tiles.toml`` widens the starving NMOS of the first VCDL2 stage from 2 um to 16 um at 4 um length, in layout and netlist alike, in a variant of the pair cell four pitches wider. LVS stays clean and the fault must fail ``calrange_top``, which asks only that path 1 wins at V_top, so that it reads as caught only when no balance is left (review finding V3). At tt and 0.4 V it raises d from 0.144 to 0.341, so s = 0.197, and brings A - d to -0.029 (``signoff sim signoff/tiles.toml tile --corner tt`` on the patched tree). The slow-edge share h = 0.956 gives -ln(1 - h / 5) = 0.212, within 8 % of the fault's s. Shortening the device to 0.5 um instead left the current at 0.94 of its 4 um value at 90 mV of gate voltage, through the kit's reverse short-channel effect, so the fault widens it.
 
@@ -184,7 +184,7 @@ The gain rows were set for the first pair, whose VCDL2 was tuned through its who
 7 Findings
 ==========
 
-The calibration range bounded in delay holds at eight of the nine corner and supply points and over 40 mismatch samples, with sigma_ln = 0.0471. At ss and 0.35 V the window clears the balance by only 1.7 sigma_ln, because the mirror's exponent falls there (section 4).
+At 27 C the calibration range bounded in delay holds at eight of the nine corner and supply points and over 40 mismatch samples, with sigma_ln = 0.0471. At ss and 0.35 V the window clears the balance by only 1.7 sigma_ln, because the mirror's exponent falls there (section 4). At 85 C and 0.35 V the window fails, because A falls further with temperature while d does not, so at ss no balance point lies inside it and the loop cannot lock, and at ff some mismatch samples have none (a one-off run outside CI of the extracted pair between two ring stages and the phase detector, which no project script repeats).
 
 V_CAL moves 3.4 to 12 times as far as its effect referred to V_ED (K of 0.082 to 0.294). The fine step in V_CAL, the ripple budget of 0.5 mV over K, is then 1.7 to 6.1 mV, and the integrator's share ratio and hold budget follow from it. V_top at 0.575 VDD after eleven coarse up steps of a (VDD - V_CAL) asks for a coarse share ratio a of about 0.075.
 
