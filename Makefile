@@ -139,7 +139,8 @@ own-tests: layouts
 test: layouts own-tests checks signoff
 
 # ------------------------------------------------------------- own checks ---
-# The kit's KLayout LVS deck and the guard-ring and shield check, on the GDS
+# The kit's KLayout LVS deck, the guard-ring and shield check and the
+# latch-up distance check, on the GDS
 # that Magic writes from each built layout. A failure that a row of
 # signoff/pending covers is printed as open, and a pass under such a row
 # fails until the row is removed.
@@ -169,10 +170,14 @@ build/klayout_lvs/%.ok: build/gds/%.gds checks/klayout_lvs.py checks/pending.py 
 build/guard_rings/%.ok: build/gds/%.gds checks/guard_rings.py checks/guard_rings.list checks/pending.py signoff/pending
 	$(call judge,guard_rings,python3 checks/guard_rings.py --list checks/guard_rings.list --cell $* $<)
 
+build/latchup/%.ok: build/gds/%.gds checks/latchup.py checks/pending.py signoff/pending
+	$(call judge,latchup,python3 checks/latchup.py --cell $* $<)
+
 # Every cell's result is printed before a failure stops the build
 checks: layouts
 	@$(MAKE) --no-print-directory -k -j4 $(CELLS:%=build/klayout_lvs/%.ok) $(TILES:%=build/klayout_lvs/%.ok) \
-	    $(CELLS:%=build/guard_rings/%.ok) $(TILES:%=build/guard_rings/%.ok)
+	    $(CELLS:%=build/guard_rings/%.ok) $(TILES:%=build/guard_rings/%.ok) \
+	    $(CELLS:%=build/latchup/%.ok) $(TILES:%=build/latchup/%.ok)
 
 # ------------------------------------------------------ studies outside CI ---
 # study NAME: a run folder under build/study with the kit's start-up file

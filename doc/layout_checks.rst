@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. layout_checks.rst  Own layout checks: KLayout LVS, guard rings, shields
+.. layout_checks.rst  Own layout checks: KLayout LVS, rings, latch-up
 .. ===========================================================================
 
 =======================================
@@ -9,7 +9,7 @@ Own Layout Checks
 1 Scope
 =======
 
-Two acceptance checks are not made by ``signoff``: the kit's KLayout LVS deck on every layout, and a check that finds every guard ring and shield. Both run from ``make checks``, which ``make test`` calls, on the GDS that Magic writes from each built ``.mag`` into ``build/gds/``. Every leaf, both wide rings, the abutment row and every tile are checked. A failure that a row of ``signoff/pending`` covers (key ``checks:CHECK:CELL``) is printed as open. A pass under such a row fails the build until the row is removed, and any other failure fails it at once.
+Three checks are not made by ``signoff``: the kit's KLayout LVS deck on every layout, a check that finds every guard ring and shield, and a check of the distance from every part of N+ Activ to a substrate tie. All three run from ``make checks``, which ``make test`` calls, on the GDS that Magic writes from each built ``.mag`` into ``build/gds/``. Every leaf, both wide rings, the abutment row and every tile are checked. A failure that a row of ``signoff/pending`` covers (key ``checks:CHECK:CELL``) is printed as open. A pass under such a row fails the build until the row is removed, and any other failure fails it at once.
 
 2 KLayout LVS
 =============
@@ -65,3 +65,27 @@ The check has the following known blind spots:
 - A label whose origin lies off its metal is ignored, which can only turn a pass into a fail.
 - Labels on TopMetal2 and shields stitched from two metals are not read.
 - Isolation is judged from the drawn layers alone. The width of the NWell over the nBuLay and the tie of the NWell ring are left to DRC and to the expected VDD ring.
+
+4 Latch-Up Distance
+===================
+
+The kit's rule LU.b allows at most 20 um from any part of N+ Activ in PWell to a pSD-PWell tie. The kit's deck flags only an N+ Activ polygon that no sized tie touches at all, so a long diffusion with a tie at one end passes it even where most of the diffusion lies farther away. ``checks/latchup.py`` measures every part instead. The layers are derived as in the kit's deck. N+ Activ is Activ outside pSD and the nSD block, PWell lies outside NWell and the PWell block, and a tie is Activ in pSD and PWell. The limit is read from the kit's rule table.
+
+The check cuts N+ Activ into rectangles and samples each on a 10 nm grid with its edges, and it reports the greatest Euclidean distance from a sample to the nearest tie rectangle with its place. The true figure can exceed the sampled one by at most 0.0071 um, so a figure within that margin below the limit is undecided and fails. A layout that cannot be read, a slanted shape, a missing rule table, or N+ Activ in PWell without any tie is an error, never a pass. The 1 nm gap that the kit's deck cuts from PWell along the edge of DigiSub is left out.
+
+The greatest distances found are given in the following table (``make checks``). The capacitor arrays, the unit capacitor and the rings hold no N+ Activ in PWell.
+
+==========================================  =============  ===============
+cell                                        distance (um)  place (um)
+==========================================  =============  ===============
+``ved_branch``, ``vcal_branch``             16.660         31.760 0.370
+``vcdl_branch``                             4.890          22.340 0.370
+``vcdl_pair_5``, ``vcdl_pair_10``           4.330          under a diode
+``vcdl_5``, ``vcdl_10``, ``vcdl_5_ring_p``  3.440          under a diode
+delay stages, ``abutment_row``              2.500          0.105 2.800
+``rectifier_stage``, detectors              2.500          0.400 2.800
+``socl_timer``, ``socl_logic``              1.630          in a kit cell
+``pd_flop``                                 0.850          0.350 1.150
+==========================================  =============  ===============
+
+The tuning branches have a tie at each end of their 33 um mirror diode, and by hand the middle of the diode lies (48.42 - 15.09) / 2 = 16.665 um from both tie edges. The sampled figure is 0.005 um below that, within the margin, and a test holds it.

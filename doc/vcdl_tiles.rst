@@ -45,7 +45,7 @@ A tiler runs in Magic with the cell's name in ``TILE`` and the parameters in ``T
 2 Cells and Ports
 =================
 
-Each tiler is signed off at the core's stage count and at twice that count, with RC extraction at tt, ss and ff (``signoff run signoff/tiles.toml``). Each cell below is clean in DRC and LVS there, and in the kit's KLayout LVS deck (``make checks``). The two branch leaves are signed off as leaves in ``signoff/leaves.toml`` and measure 48.28 x 4.70 um each.
+Each tiler is signed off at the core's stage count and at twice that count, with RC extraction at tt, ss and ff (``signoff run signoff/tiles.toml``). Each cell below is clean in DRC and LVS there, and in the kit's KLayout LVS deck (``make checks``). The two branch leaves are signed off as leaves in ``signoff/leaves.toml`` and measure 48.72 x 4.70 um each. The diffusion of each mirror diode is 33 um long, so it has a substrate tie at each end, and no part of it lies more than 16.67 um from one (Own Layout Checks, section 4).
 
 =================  ==========================  ==========  =========================================
 cell               parameters                  area (um2)  ports

@@ -54,36 +54,45 @@ proc branch::stack {} {
 }
 
 # Mirror diode: D1 and D2 in series on one 4 um diffusion, VB D1 D_M D2 VSS,
-# gates contacted below it and the substrate tie at the right end. Its
-# diffusion ends 0.33 um below the top edge, which the row's substrate tie
-# abuts in the pair: that is the least space from an nFET to a tap.
+# gates contacted below it and a substrate tie at each end, so that no
+# part of the diffusion lies more than 20 um from a tie (LU.b). The left
+# tie is contacted above the VB link and joins the right one by a ground
+# strip along the top edge. The diffusion ends 0.33 um below that edge,
+# which the row's substrate tie abuts in the pair: that is the least space
+# from an nFET to a tap.
 proc branch::diode {} {
-    draw::paint ndiff 14.86 0.37 47.77 4.37
-    foreach left {15.20 31.43} {
+    draw::paint psd 14.79 0.37 15.09 4.37
+    draw::cuts  psc 14.86 2.40 15.02 4.30
+
+    draw::paint ndiff 15.30 0.37 48.21 4.37
+    foreach left {15.64 31.87} {
         set centre [+ $left 8.0]
         draw::paint poly $left           0    [+ $left 16.0]   4.55
         draw::cuts  pc   [- $centre 0.08] 0.07 [+ $centre 0.08] 0.23 x
     }
-    draw::cuts ndc 14.93 0.44 15.09 4.30 x
-    draw::cuts ndc 47.54 0.44 47.70 4.30 x
+    draw::cuts ndc 15.37 0.44 15.53 4.30 x
+    draw::cuts ndc 47.98 0.44 48.14 4.30 x
 
-    draw::paint psd 47.98 0.37 48.28 4.37
-    draw::cuts  psc 48.05 0.44 48.21 4.30
+    draw::paint psd 48.42 0.37 48.72 4.37
+    draw::cuts  psc 48.49 0.44 48.65 4.30
 
     # gates to the VB column
-    draw::paint m1 14.88 0.07 39.56 0.23
-    draw::paint m1 14.88 0.07 15.14 0.44
+    draw::paint m1 15.32 0.07 40.00 0.23
+    draw::paint m1 15.32 0.07 15.58 0.44
 
-    # source and tie up to the top edge
-    draw::paint m1 47.49 0.44 48.26 4.70
+    # source and right tie up to the top edge, the left tie up to it, and
+    # the ground strip between them
+    draw::paint m1 47.93 0.44 48.70 4.70
+    draw::paint m1 14.82 2.35 15.06 4.70
+    draw::paint m1 14.82 4.54 48.70 4.70
 }
 
 # Ports of both cells but the tuning input. The VB link runs from the upper
 # strip's drain to the diode's VB column.
 proc branch::pads {} {
-    draw::port VB  m1 13.02 1.83 15.14 2.13
+    draw::port VB  m1 13.02 1.83 15.58 2.13
     draw::port VDD m1 0.26  0.31 14.29 0.47 power
-    draw::port VSS m1 47.49 0.44 48.26 4.70 ground
+    draw::port VSS m1 47.93 0.44 48.70 4.70 ground
 }
 
 # ---------------------------------------------------------------- VCDL1 ---
@@ -121,10 +130,10 @@ draw::paint poly  13.37 0.71 13.87 1.41
 draw::cuts  pc    13.54 1.18 13.70 1.34
 draw::paint m1    13.96 0.47 14.22 0.88
 
-# gates to ground: up from the plate's contacts and along the top edge to
-# the diode's ground column
+# gates to ground: up from the plate's contacts to the top edge, and along
+# it to the diode's ground strip
 draw::paint m1 10.55 2.375 10.855 4.70
-draw::paint m1 10.55 4.54  48.26  4.70
+draw::paint m1 10.55 4.54  14.82  4.70
 
 draw::port VCAL m1 13.49 1.13 13.75 1.50
 branch::pads

@@ -26,8 +26,8 @@ namespace eval tile {
     # the supply landing {left bottom}
     variable branches {
         vcdl_branch {27.53 2.81 2.81 {21.88 22.18 1.37} {26.79 27.46 2.35} {1.00 2.34}}
-        ved_branch  {48.28 4.70 2.45 {14.25 14.55 1.98} {47.49 48.26 4.70} {2.00 0.31}}
-        vcal_branch {48.28 4.70 2.45 {14.25 14.55 1.98} {47.49 48.26 4.70} {2.00 0.31}}
+        ved_branch  {48.72 4.70 2.45 {14.25 14.55 1.98} {47.93 48.70 4.70} {2.00 0.31}}
+        vcal_branch {48.72 4.70 2.45 {14.25 14.55 1.98} {47.93 48.70 4.70} {2.00 0.31}}
     }
 
     # gate strips of each branch, {left right bottom top}

@@ -52,7 +52,7 @@ The build needs the tools below. All of them except the Python packages are part
 | `tilers/` | Magic Tcl tilers, which write a layout and its netlist from the same parameters |
 | `blocks/` | hand-written netlists of the blocks that a tiler places, such as the loop logic of kit standard cells |
 | `benches/` | ngspice decks and the post scripts; the build copies the kit's `.spiceinit` beside them |
-| `checks/` | own layout checks: the kit's KLayout LVS deck on every cell, and the guard-ring and shield check |
+| `checks/` | own layout checks: the kit's KLayout LVS deck on every cell, the guard-ring and shield check, and the latch-up distance check |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | own tests, with inputs in `tests/cases/` |
 | `doc/` | the design review table and design notes |
