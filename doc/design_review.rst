@@ -99,7 +99,7 @@ The plan's second review read its budgets by hand calculation once the extracted
      - A rule that CO first falls within 6 periods sized the coarse step at 2.45 mV, so V_CAL(11) was 26.9 mV while a widened VCDL2 starving NMOS moved the balance at tt only to 17.1 mV. Every sample stayed in range and the faulted loop still locked.
      - high
      - The rule is withdrawn. The coarse step is sized from the window of the calibration-range inequality (V_CAL(11) just above the highest balance point plus 2.5 sigma_b), and lock may take up to 11 periods.
-     - The calibration range is now bounded in delay (R14). The tile bench gives the balance points at all nine corner and supply points (rows ``balance_floor`` and ``balance_floor_supply``, 70.0 to 215.0 mV) and sigma_ln at tt (row ``balance_spread``, 0.0471 against 0.05). The sizing test of the inequality and both widened-NMOS fault entries of the core are not built.
+     - The calibration range is now bounded in delay (R14). The tile bench gives the balance points at all nine corner and supply points (rows ``balance_floor`` and ``balance_floor_supply``, 70.4 to 215.0 mV) and sigma_ln at tt (row ``balance_spread``, 0.0431 against 0.05). The sizing test of the inequality and both widened-NMOS fault entries of the core are not built.
    * - R10
      - At tt a lock took 160 clocks, halving the coarse step to the fine step 128 and a bisection of the step 160 more, about 480 clocks in all and 700 with an 11-period lock, against 300.
      - high
@@ -109,12 +109,12 @@ The plan's second review read its budgets by hand calculation once the extracted
      - The CI table left out the fault runs and assumed a cost per clock that the extracted lines alone already reach, so the whole CI came to about 430 CPU-minutes.
      - high
      - A budget of 1.5 CPU-seconds a clock for the core and 550 clocks a run, the fault runs in the table, an mc bench that judges each sample at the two window edges only, and the cost of the lines and of the logic measured before the core is assembled.
-     - The row ``pair_cost`` of ``signoff/tiles.toml`` at 2 s a clock, half of the core's 4 s, on the cost predicted from the tile bench's solver counts (R21), unmet at 3.33 to 3.56 s at tt, ss and ff (``signoff run signoff/tiles.toml``) and listed in ``signoff/pending``, and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The extracted loop logic alone costs 10.1 to 13.1 CPU-seconds a clock on its logic bench at the settings of D9 (``signoff run signoff/tiles.toml``), about eight times the budget of the whole core, which is a finding against this fix. A timed CI run on 2 cores is not built.
+     - The row ``pair_cost`` of ``signoff/tiles.toml`` at 2 s a clock, half of the core's 4 s, on the cost predicted from the tile bench's solver counts (R21), unmet at 2.06 to 2.22 s at tt, ss and ff (the three runs of ``make cost-fit``) and listed in ``signoff/pending``, and the solver study ``make tile-solver`` outside CI. The extracted pair alone costs 4.39 to 4.54 CPU-seconds a clock at tt at the settings of D1, run alone, so the budget of the core does not hold with the present lines. The extracted loop logic alone costs 10.1 to 13.1 CPU-seconds a clock on its logic bench at the settings of D9 (``signoff run signoff/tiles.toml``), about eight times the budget of the whole core, which is a finding against this fix. A timed CI run on 2 cores is not built.
    * - R12
      - The hold-leakage rule covered one counting period at ff. The step measurement holds V_CAL for several periods, the tuned gate of the VCDL2 branch gives 0.66 pA at tt and 2.2 pA at ff into C_H, and at ss and 0.35 V a counting period lasts about 162 ms.
      - high
      - The drift budget covers the longest hold in clocks at ff and 85 C and at ss and 0.35 V, the tuned gate area and K are sized from it, and C_s is precharged by a short pulse.
-     - Rows ``vcal_hold`` and ``vcal_hold_supply`` of the tile bench hold the current into V_CAL of the resized VCDL2 branch, whose only gate on V_CAL is a 0.15/0.5 um switch, on 9 pF over 40 clocks against a third of the fine step (at most 80.6 fA and 0.065 of the budget, at every corner and supply, 27 C). The integrator hold bench, at 85 C and with the switches' leakage, is not built.
+     - Rows ``vcal_hold`` and ``vcal_hold_supply`` of the tile bench hold the current into V_CAL of the resized VCDL2 branch, whose only gate on V_CAL is a 0.15/0.5 um switch, on 9 pF over 40 clocks against a third of the fine step (at most 80.6 fA and 0.064 of the budget, at every corner and supply, 27 C). The integrator hold bench, at 85 C and with the switches' leakage, is not built.
    * - R13
      - The current was allocated at tt, but the branch currents are 3.4 times larger at ff, where parts on their tt targets draw about 69 nA before the logic's leakage.
      - medium
@@ -139,7 +139,7 @@ The plan's third review read the calibration range and the CI budget by hand cal
      - A window bounded in volts had to clear the balance at ff and 0.5 V (31.3 mV), so at tt it lay about 18 mV above the balance, while a widened VCDL2 starving NMOS moved the balance by about 11 mV. Neither widened-NMOS fault could fail.
      - high
      - The range is bounded in delay by the authority A of V_CAL over VCDL2, with d >= 2.5 sigma_ln, A - d >= 2.5 sigma_ln and A - d < s at every corner. The pair's VCDL2 branch now has a stack with its gates at VSS, one device of which a switch on V_CAL bypasses.
-     - Rows ``calrange_offset``, ``calrange_window`` and ``calrange_fault`` and their ``_supply`` forms at the nine corner and supply points, ``calrange_lower_edge`` and ``calrange_top_edge`` over 40 samples, and ``balance_spread`` (sigma_ln 0.0471 against 0.05). All hold except A - d at ss and 0.35 V, 0.082 against 0.125, which is listed in ``signoff/pending`` (finding D6). The fault ``vcdl2_nmos_widened_tile`` widens one VCDL2 starving NMOS to 16 um and fails ``calrange_window``. The statement's two widened-NMOS faults need the core and are not built.
+     - Rows ``calrange_offset``, ``calrange_window`` and ``calrange_fault`` and their ``_supply`` forms at the nine corner and supply points, ``calrange_lower_edge`` and ``calrange_top_edge`` over 40 samples, and ``balance_spread`` (sigma_ln 0.0431 against 0.05). All hold except A - d at ss and 0.35 V, 0.082 against 0.125, which is listed in ``signoff/pending`` (finding D6). The fault ``vcdl2_nmos_widened_tile`` widens one VCDL2 starving NMOS to 16 um and fails ``calrange_window``. The statement's two widened-NMOS faults need the core and are not built.
    * - R15
      - The extracted pair alone cost 4.4 CPU-seconds a clock at tt against the core's 1.5 s, and the schematic pair 2.1 s.
      - high
@@ -149,7 +149,7 @@ The plan's third review read the calibration range and the CI budget by hand cal
      - The authority model A = -h ln(1 - t) was half the measured gain's value, so at t = 0.3 the faulted loop still balanced near 55 mV.
      - high
      - A = -q ln(1 - t) with q fitted to the measured gain, and A taken from the tile bench at V_top.
-     - The tile bench prints A at the nine points. Row ``authority_cross_check`` holds A over q ln(I(0) / I(V_top)) of the VCDL2 branch at tt within 0.75 to 1.25 (1.224, with q = 0.891 and t = 0.25). q moves from 0.67 to 0.99 over the nine points (finding D6). The sizing test is not built.
+     - The tile bench prints A at the nine points. Row ``authority_cross_check`` holds A over q ln(I(0) / I(V_top)) of the VCDL2 branch at tt within 0.75 to 1.25 (1.227, with q = 0.889 and t = 0.25). q moves from 0.67 to 1.00 over the nine points (finding D6). The sizing test is not built.
    * - R17
      - A 4-period lock needed a first step of about 27 mV, and one C_s removed the overshoot about 1.8 mV a period, so the fine step came in period 48.
      - high
@@ -211,7 +211,7 @@ The plan's third review read the calibration range and the CI budget by hand cal
    * - D6
      - On the resized pair the authority A of V_CAL runs from 0.218 at ss and 0.35 V to 0.349 at tt and 0.5 V, while d stays between 0.133 and 0.154, so A - d at ss and 0.35 V is 0.082 against the 0.125 of 2.5 sigma_ln. There the bias rail sits at 38 mV, the mirror diode leaves saturation, and the starving devices follow the branch current with an exponent of 0.68 against 0.84 to 1.04 at the other points (a one-off DC probe of the schematic branch with a replica starving device). d is a ratio of stage counts and does not follow. With m = 5, A - d must lie between 0.125 and s, about 0.20, so no cut fits all nine points. Four simulated designs, one of them with four stages, each missed at ss and 0.35 V.
      - high
-     - None within the present stage. The cut is set so that A - d lies midway between 2.5 sigma_ln and s at tt and 0.4 V, and s - (A - d) stays above 0 at every point, so that the widened-NMOS faults stay catchable. The balance still lies inside the window at ss, 0.35 V and 27 C, by 1.7 sigma_ln.
+     - None within the present stage. The cut is set so that A - d lies midway between 2.5 sigma_ln and s at tt and 0.4 V, and s - (A - d) stays above 0 at every point, so that the widened-NMOS faults stay catchable. The balance still lies inside the window at ss, 0.35 V and 27 C, by 1.9 sigma_ln.
      - Row ``calrange_window_supply``, unmet at ss and 0.35 V and listed in ``signoff/pending`` with the four designs in the datasheet of the VCDL tiles, section 4. The bench prints ``delay_exponent`` at every corner and supply.
    * - D7
      - A VCDL2 stack of 0.3 um width against a VCDL1 stack of 0.15 um, at the same width over length, moved d from -0.15 at ff to 0.41 at ss on the schematic, because the corners move the narrow-width current differently.
@@ -253,7 +253,7 @@ The plan's fourth review read the integrator's area and the cost rows by hand ca
      - A cost limit in transient iterations alone, over a fixed cost an iteration, let a landing that doubles the extracted nodes keep its iteration count and pass, while 6900 clocks at 8 s need 115 minutes on 8 cores.
      - high
      - The CPU seconds of one iteration are a linear function of circuit equations and MOS devices, fitted on the schematic and extracted ``vcdl_pair_5`` and ``vcdl_pair_10``. A cost row holds the seconds a clock predicted from its own run's counts, and a run outside the fitted equations, MOS devices or solver options gets no figure, so the row fails.
-     - Row ``pair_cost`` of ``signoff/tiles.toml`` on ``cost_s_per_clock`` (3.33 to 3.56 s at tt, ss and ff in ``signoff run signoff/tiles.toml``, unmet against 2 s and listed in ``signoff/pending``) and row ``cost_fit_current``, which fails when a circuit of the fit changes. The tests of ``benches/solver_cost.py`` and ``benches/cost_fit.py`` hold runs one equation or one MOS device outside the fitted range, other solver options, a log without ``rusage`` counts and garbled counts. The fit and its four circuits are given in the datasheet of the VCDL tiles, section 9.
+     - Row ``pair_cost`` of ``signoff/tiles.toml`` on ``cost_s_per_clock`` (2.06 to 2.22 s at tt, ss and ff in the three runs of ``make cost-fit``, unmet against 2 s and listed in ``signoff/pending``) and row ``cost_fit_current``, which fails when a circuit of the fit changes. The tests of ``benches/solver_cost.py`` and ``benches/cost_fit.py`` hold runs one equation or one MOS device outside the fitted range, other solver options, a log without ``rusage`` counts and garbled counts. The fit and its four circuits are given in the datasheet of the VCDL tiles, section 9.
    * - R22
      - A unit cost taken on a quiet machine under-states CI. The pair read 4.4 s a clock alone and up to 7.0 s in a loaded sign-off run, which turns 460 CPU-minutes into about 92 minutes of wall time.
      - high
@@ -298,7 +298,7 @@ The resized VCDL pair, with its bypass-switch branch for VCDL2, had one review b
      - The authority model gives A = 0.258 at tt against the tile's 0.316, an error larger than the fault margin of 0.041 it would have to decide, and 0.177 against 0.273 at tt and 0.35 V. A cut t sized by the model would give A - d of 0.243, above s.
      - medium
      - The cut is sized against the tile's measured A at every corner and supply, and the model serves only as the factor-of-2 check.
-     - Row ``authority_cross_check`` at tt (1.224). The sizing code is not built.
+     - Row ``authority_cross_check`` at tt (1.227). The sizing code is not built.
    * - V5
      - At ss and 0.35 V the first CO low comes in period 6 at about 113 mV, and down shares of 0.0375 V_CAL remove only about 4 mV a period, so a noiseless count of the loop's periods (arithmetic of the review, which no project script repeats) reaches the fine step in period 17. With two settling periods and the step hold, the loop run takes about 615 clocks against the plan's 450 to 550.
      - medium

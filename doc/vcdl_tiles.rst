@@ -74,19 +74,19 @@ VDD, VSS                    Metal1  rails of the row, full width
 
 The tile bench (``benches/tile.sp``) runs on the extracted ``vcdl_pair_5``, with each end loaded by an input buffer of the phase detector, and launches one rising edge a clock at 2 kHz. It measures both paths with V_ED and V_CAL at 0 V, path 1 with V_ED stepped by 3 mV, and both paths at V_CAL = V_top, the top of the integrator's window. It then finds the balance point inside the window by regula falsi on ln(delay 2 / delay 1) between V_CAL = 0 and V_top, within one run, so that a mismatch sample keeps its devices throughout, and steps V_CAL by 3 mV there for the gain of VCDL2. V_top is V_CAL after eleven coarse up steps of the integrator, which scale with the rail, and is taken as 0.575 VDD (230 mV at 0.4 V) until the integrator exists.
 
-The figures below come from ``signoff run signoff/tiles.toml``. Path 2 wins at V_CAL = 0 at every corner and supply, which is the start condition of the loop.
+The figures below come from ``signoff run signoff/tiles.toml``, in the first of the three runs of the fit (section 9), whose extractions differ a little. Path 2 wins at V_CAL = 0 at every corner and supply, which is the start condition of the loop.
 
 ==============================  ======  ======  ======  =======
 figure                          tt      ss      ff      unit
 ==============================  ======  ======  ======  =======
-delay, path 1                   8.287   38.29   2.320   us
+delay, path 1                   8.287   38.29   2.321   us
 delay, path 2                   7.174   33.54   1.994   us
-lead of path 2                  15.5    14.2    16.3    %
-gain, VCDL1 and offset (V_ED)   1.64    2.24    1.16    %/mV
-gain, VCDL2 at the balance      0.257   0.244   0.242   %/mV
-gain ratio K at the balance     0.157   0.109   0.208
-balance point V_CAL             97.9    70.0    148.1   mV
-balance point over hand value   1.001   0.995   1.006
+lead of path 2                  15.5    14.2    16.4    %
+gain, VCDL1 and offset (V_ED)   1.64    2.24    1.14    %/mV
+gain, VCDL2 at the balance      0.256   0.254   0.246   %/mV
+gain ratio K at the balance     0.156   0.113   0.216
+balance point V_CAL             97.9    70.4    148.4   mV
+balance point over hand value   1.001   1.000   1.006
 ==============================  ======  ======  ======  =======
 
 At the supply limits the same run gives the figures below.
@@ -94,35 +94,35 @@ At the supply limits the same run gives the figures below.
 =========================  ========  ========  ========  ========  ========  ========  =====
 figure                     tt 0.35   tt 0.5    ss 0.35   ss 0.5    ff 0.35   ff 0.5    unit
 =========================  ========  ========  ========  ========  ========  ========  =====
-delay, path 1              17.79     2.785     100.9     7.996     3.788     1.134     us
-lead of path 2             15.2      16.3      14.7      15.7      16.2      16.7      %
-gain, VCDL1 (V_ED)         1.95      1.05      2.09      1.39      1.40      0.78      %/mV
-gain, VCDL2 at balance     0.225     0.257     0.171     0.255     0.250     0.230     %/mV
-balance point V_CAL        84.3      154.9     81.9      111.4     121.6     215.0     mV
+delay, path 1              17.79     2.785     100.9     7.996     3.790     1.134     us
+lead of path 2             15.2      16.3      14.6      15.7      16.3      16.6      %
+gain, VCDL1 (V_ED)         1.95      1.06      2.09      1.39      1.39      0.79      %/mV
+gain, VCDL2 at balance     0.226     0.251     0.171     0.252     0.242     0.230     %/mV
+balance point V_CAL        84.3      155.0     81.9      111.4     121.3     215.0     mV
 =========================  ========  ========  ========  ========  ========  ========  =====
 
-The hand value of the balance point comes from a DC sweep of the VCDL2 branch current over V_CAL, with the VCDL1 branch turned off by V_ED at the rail. It is the V_CAL at which that current has fallen by the share d / A of its cut at V_top, in ln(current), and it lies within 1.1 % of the search at every corner and supply. It shares d and A with the search, so it checks that the delay follows the branch current along V_CAL and that the search lands there, not d or A themselves. The gain of VCDL2 is a small fraction of VCDL1's by design, because the calibration range of section 4 bounds the authority of V_CAL, so V_CAL moves 3.4 to 12 times as far as its effect referred to V_ED. Each input stepped alone moves the other path by at most 0.42 %. Path 1 at ss and 0.35 V (100.9 us) stays inside a quarter of the 2 kHz period (125 us), and is held against the ring oscillator's period once that block exists.
+The hand value of the balance point comes from a DC sweep of the VCDL2 branch current over V_CAL, with the VCDL1 branch turned off by V_ED at the rail. It is the V_CAL at which that current has fallen by the share d / A of its cut at V_top, in ln(current), and it lies within 0.9 % of the search at every corner and supply. It shares d and A with the search, so it checks that the delay follows the branch current along V_CAL and that the search lands there, not d or A themselves. The gain of VCDL2 is a small fraction of VCDL1's by design, because the calibration range of section 4 bounds the authority of V_CAL, so V_CAL moves 3.4 to 12 times as far as its effect referred to V_ED. Each input stepped alone moves the other path by at most 0.45 %. Path 1 at ss and 0.35 V (100.9 us) stays inside a quarter of the 2 kHz period (125 us), and is held against the ring oscillator's period once that block exists.
 
 4 Calibration Range
 ===================
 
 The calibration range is bounded in delay. With d = ln(tau1 / tau2) at V_ED = V_CAL = 0, A = ln(tau2(V_top) / tau2(0)) the authority of V_CAL, sigma_ln the mismatch spread of d and s = -ln(1 - h / m) the speed-up of path 2 when one of its m = 5 slow edges vanishes, the pair must hold three inequalities. Path 2 must win at the window's lower edge (d >= 2.5 sigma_ln), path 1 must win at its top edge (A - d >= 2.5 sigma_ln), and a widened VCDL2 starving NMOS must leave no balance point in the window (A - d < s). The rows of ``signoff/tiles.toml`` hold the three at every corner and supply, each at its own d, A and s, with 2.5 sigma_ln taken at the limit of ``balance_spread`` (0.125). The bench takes h from the falling launch, which passes only fast edges, as one minus the ratio of the falling to the rising delay of path 2.
 
-The figures below come from ``signoff run signoff/tiles.toml``.
+The figures below come from the same run.
 
 =============  =======  =======  =======  =======  =======  =======  =======  =======  =======
 figure         tt       ss       ff       tt 0.35  tt 0.5   ss 0.35  ss 0.5   ff 0.35  ff 0.5
 =============  =======  =======  =======  =======  =======  =======  =======  =======  =======
-d              0.144    0.133    0.151    0.141    0.151    0.137    0.146    0.150    0.154
+d              0.144    0.132    0.152    0.141    0.151    0.137    0.146    0.151    0.154
 A              0.316    0.294    0.305    0.273    0.349    0.218    0.344    0.287    0.311
-A - d          0.171    0.162    0.154    0.133    0.199    0.082    0.199    0.137    0.158
+A - d          0.172    0.162    0.154    0.133    0.199    0.082    0.199    0.137    0.158
 s              0.212    0.217    0.203    0.213    0.208    0.217    0.215    0.205    0.198
-s - (A - d)    0.041    0.055    0.049    0.080    0.010    0.135    0.016    0.067    0.040
+s - (A - d)    0.040    0.055    0.049    0.080    0.009    0.135    0.016    0.067    0.040
 =============  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
-Forty mismatch samples at tt give sigma_ln = 0.0471 against the limit of 0.05, with d from 0.049 to 0.229 and A - d from 0.055 up, so path 2 wins at V_CAL = 0 and path 1 at V_top in every sample. The spreads of d and A over the nine points are c = 0.022 and 0.131. With c taken as the larger of the two, the plan's sufficient form of the inequalities does not hold. The rows take the exact form at each point instead, and all of them hold except A - d at ss and 0.35 V, 0.082 against 0.125.
+Forty mismatch samples at tt give sigma_ln = 0.0431 against the limit of 0.05, with d from 0.039 to 0.217 and A - d from 0.101 up, so path 2 wins at V_CAL = 0 and path 1 at V_top in every sample. The spreads of d and A over the nine points are c = 0.022 and 0.131. With c taken as the larger of the two, the plan's sufficient form of the inequalities does not hold. The rows take the exact form at each point instead, and all of them hold except A - d at ss and 0.35 V, 0.082 against 0.125.
 
-A spreads because the delay does not follow the branch current with one exponent. A DC probe of the schematic VCDL2 branch with a replica starving device, its current cut from V_CAL = 0 to VDD, gives an exponent of 0.68 at ss and 0.35 V, where the bias rail sits at 38 mV, 0.84 at tt and 0.35 V, and 0.91 to 1.04 at the other points (a one-off probe that no project script repeats). The diode then runs with a drain voltage near its thermal voltage and leaves saturation, so the starving devices follow only part of the cut. d is a ratio of stage counts and does not move, so A - d falls there. The bench's ``delay_exponent``, fitted to a 3 mV step of V_ED, reads 0.67 at ss and 0.35 V and 0.81 to 0.99 elsewhere. No single cut fits all nine points with m = 5, because A - d must lie between 0.125 and s, about 0.20, while the exponent moves by a factor of 1.5.
+A spreads because the delay does not follow the branch current with one exponent. A DC probe of the schematic VCDL2 branch with a replica starving device, its current cut from V_CAL = 0 to VDD, gives an exponent of 0.68 at ss and 0.35 V, where the bias rail sits at 38 mV, 0.84 at tt and 0.35 V, and 0.91 to 1.04 at the other points (a one-off probe that no project script repeats). The diode then runs with a drain voltage near its thermal voltage and leaves saturation, so the starving devices follow only part of the cut. d is a ratio of stage counts and does not move, so A - d falls there. The bench's ``delay_exponent``, fitted to a 3 mV step of V_ED, reads 0.67 at ss and 0.35 V and 0.81 to 1.00 elsewhere. No single cut fits all nine points with m = 5, because A - d must lie between 0.125 and s, about 0.20, while the exponent moves by a factor of 1.5.
 
 The sizes were chosen as follows.
 
@@ -144,51 +144,51 @@ four stages (m = 4), 0.15/10 um stacks, diode 2/16          0.19    0.037       
 0.185/12.25 um stacks, diode 4/32 (drawn)                   0.14    0.078          0.200            0.208
 ==========================================================  ======  =============  ===============  ==========
 
-The extracted pair gives 0.082 at ss and 0.35 V. Four stages raise s to about 0.26 but also d to about 0.19, so A - d at ss and 0.35 V falls further. The row ``calrange_window_supply`` therefore stays unmet at that point and is listed in ``signoff/pending``. At 27 C the balance of a pair at ss and 0.35 V still lies inside the window, because A - d stays above 0 by 1.7 sigma_ln, so the spec's lock row at 0.35 V does not depend on it. Only the mismatch margin there is short.
+The extracted pair gives 0.082 at ss and 0.35 V. Four stages raise s to about 0.26 but also d to about 0.19, so A - d at ss and 0.35 V falls further. The row ``calrange_window_supply`` therefore stays unmet at that point and is listed in ``signoff/pending``. At 27 C the balance of a pair at ss and 0.35 V still lies inside the window, because A - d stays above 0 by 1.9 sigma_ln, so the spec's lock row at 0.35 V does not depend on it. Only the mismatch margin there is short.
 
-The fault ``vcdl2_nmos_widened_tile`` of ``signoff/tiles.toml`` widens the starving NMOS of the first VCDL2 stage from 2 um to 16 um at 4 um length, in layout and netlist alike, in a variant of the pair cell four pitches wider. LVS stays clean and the fault must fail ``calrange_top``, which asks only that path 1 wins at V_top, so that it reads as caught only when no balance is left (review finding V3). At tt and 0.4 V it raises d from 0.144 to 0.341, so s = 0.197, and brings A - d to -0.029 (``signoff sim signoff/tiles.toml tile --corner tt`` on the patched tree). The slow-edge share h = 0.956 gives -ln(1 - h / 5) = 0.212, within 8 % of the fault's s. Shortening the device to 0.5 um instead left the current at 0.94 of its 4 um value at 90 mV of gate voltage, through the kit's reverse short-channel effect, so the fault widens it.
+The fault ``vcdl2_nmos_widened_tile`` of ``signoff/tiles.toml`` widens the starving NMOS of the first VCDL2 stage from 2 um to 16 um at 4 um length, in layout and netlist alike, in a variant of the pair cell four pitches wider. LVS stays clean and the fault must fail ``calrange_top``, which asks only that path 1 wins at V_top, so that it reads as caught only when no balance is left (review finding V3). At tt and 0.4 V it raises d from 0.144 to 0.341, so s = 0.197, and brings A - d to -0.029 (``signoff sim signoff/tiles.toml tile --corner tt`` on the patched tree). The slow-edge share h = 0.955 gives -ln(1 - h / 5) = 0.212, within 8 % of the fault's s. Shortening the device to 0.5 um instead left the current at 0.94 of its 4 um value at 90 mV of gate voltage, through the kit's reverse short-channel effect, so the fault widens it.
 
-A is compared once with the model A = -q ln(1 - t) at tt (row ``authority_cross_check``). The cut t = 0.25 of the VCDL2 branch current comes from its operating points at V_CAL = 0 and V_top, and the exponent q = 0.891 from path 1's delay against the VCDL1 branch current for the 3 mV step of V_ED. The model gives 0.258 against the tile's 0.316, a ratio of 1.224 inside the row's 0.75 to 1.25. A factor of 2 would fall outside. At the other eight points the ratio runs from 1.04 to 1.75, so the model serves as a factor-of-2 check only, and the cut was set against the tile's own A (review finding V4).
+A is compared once with the model A = -q ln(1 - t) at tt (row ``authority_cross_check``). The cut t = 0.25 of the VCDL2 branch current comes from its operating points at V_CAL = 0 and V_top, and the exponent q = 0.889 from path 1's delay against the VCDL1 branch current for the 3 mV step of V_ED. The model gives 0.257 against the tile's 0.316, a ratio of 1.227 inside the row's 0.75 to 1.25. A factor of 2 would fall outside. At the other eight points the ratio runs from 1.04 to 1.76, so the model serves as a factor-of-2 check only, and the cut was set against the tile's own A (review finding V4).
 
 5 Hold of V_CAL
 ===============
 
-Between shares the integrator holds V_CAL on C_H, and the gate of the switch XS is the branch's only load on it. The bench measures the current into V_CAL at the balance point with the clock stopped, and holds the drift that it causes on 9 pF of C_H over 40 clocks (a counting period and the step measurement) against a third of the fine step in V_CAL, the ripple budget of 0.5 mV over K. The clock period is taken as 61 delays of path 1, which gives 2 kHz at tt, because the ring oscillator is drawn from the same stages. The figures below come from ``signoff run signoff/tiles.toml``.
+Between shares the integrator holds V_CAL on C_H, and the gate of the switch XS is the branch's only load on it. The bench measures the current into V_CAL at the balance point with the clock stopped, and holds the drift that it causes on 9 pF of C_H over 40 clocks (a counting period and the step measurement) against a third of the fine step in V_CAL, the ripple budget of 0.5 mV over K. The clock period is taken as 61 delays of path 1, which gives 2 kHz at tt, because the ring oscillator is drawn from the same stages. The figures below come from the same run as those of section 3.
 
 ==========================  ======  ======  ======  ========  ========  ========
 figure                      tt      ss      ff      tt 0.35   ss 0.35   ff 0.5
 ==========================  ======  ======  ======  ========  ========  ========
-current into V_CAL (fA)     21.8    6.2     67.5    17.9      4.5       80.6
+current into V_CAL (fA)     21.8    6.2     67.3    17.9      4.5       80.6
 drift over the hold (mV)    0.049   0.064   0.042   0.086     0.123     0.025
-share of the budget         0.046   0.042   0.053   0.060     0.060     0.044
+share of the budget         0.046   0.044   0.055   0.060     0.060     0.043
 ==========================  ======  ======  ======  ========  ========  ========
 
-The largest share at any corner and supply is 0.065, at ff and 0.35 V. The drawn ``vcdl_branch`` with its 3 um2 tuned gate on V_CAL drew 475 fA at tt and 27 fA at ss and 0.35 V with V_CAL at 20 mV (a one-off operating-point probe of its netlist). The hold at 85 C is not run on the tile.
+The largest share at any corner and supply is 0.064, at ff and 0.35 V. The drawn ``vcdl_branch`` with its 3 um2 tuned gate on V_CAL drew 475 fA at tt and 27 fA at ss and 0.35 V with V_CAL at 20 mV (a one-off operating-point probe of its netlist). The hold at 85 C is not run on the tile.
 
 6 Unmet Rows
 ============
 
-Four design rows of ``signoff/tiles.toml`` are missed by the resized pair, so ``signoff run signoff/tiles.toml`` ends in SIGNOFF OPEN. Each stands in ``signoff/pending`` with the figure below from that run and the three runs of the fit (section 9), whose extractions differ a little.
+Four design rows of ``signoff/tiles.toml`` are missed by the resized pair, so ``signoff run signoff/tiles.toml`` ends in SIGNOFF OPEN. Each stands in ``signoff/pending`` with the figure below from the three runs of the fit (section 9), whose extractions differ a little.
 
 ===============================  =======================================  ==============  ==============
 row                              figure and point                         limit           value
 ===============================  =======================================  ==============  ==============
-``tuning_sense_vcdl2``           VCDL2 gain at the balance, 0.4 V         at least 1      0.237 to 0.257
-``tuning_sense_vcdl2_supply``    the same at 0.35 V and 0.5 V             at least 0.5    0.171 to 0.257
+``tuning_sense_vcdl2``           VCDL2 gain at the balance, 0.4 V         at least 1      0.239 to 0.256
+``tuning_sense_vcdl2_supply``    the same at 0.35 V and 0.5 V             at least 0.5    0.171 to 0.254
 ``calrange_window_supply``       A - d at ss and 0.35 V                   at least 0.125  0.082
 ``pair_cost``                    CPU seconds a clock predicted            at most 2       see section 9
 ===============================  =======================================  ==============  ==============
 
-The gain rows were set for the first pair, whose VCDL2 was tuned through its whole branch. With the range bounded in delay, V_CAL cuts only a quarter of the branch current, through a switch in subthreshold, so the gain of VCDL2 can reach at most about q t / (n V_T), 0.89 x 0.25 / 34 mV or 0.66 %/mV at tt, under the limit of 1 %/mV. The row at 0.4 V therefore cannot be met together with the calibration range, and the rows at the supply limits are missed by a factor of two or more. ``calrange_window_supply`` is discussed in section 4. The limit of ``pair_cost`` is half of the 4 CPU-seconds a clock that the CI budget gives the whole core.
+The gain rows were set for the first pair, whose VCDL2 was tuned through its whole branch. With the range bounded in delay, V_CAL cuts only a quarter of the branch current, through a switch in subthreshold, so the gain of VCDL2 can reach at most about q t / (n V_T), 0.89 x 0.25 / 34 mV or 0.66 %/mV at tt, under the limit of 1 %/mV. The row at 0.4 V therefore cannot be met together with the calibration range, and the rows at the supply limits are missed by about a factor of two. ``calrange_window_supply`` is discussed in section 4. The limit of ``pair_cost`` is half of the 4 CPU-seconds a clock that the CI budget gives the whole core.
 
 7 Findings
 ==========
 
-At 27 C the calibration range bounded in delay holds at eight of the nine corner and supply points and over 40 mismatch samples, with sigma_ln = 0.0471. At ss and 0.35 V the window clears the balance by only 1.7 sigma_ln, because the mirror's exponent falls there (section 4). At 85 C and 0.35 V the window fails, because A falls further with temperature while d does not, so at ss no balance point lies inside it and the loop cannot lock, and at ff some mismatch samples have none (a one-off run outside CI of the extracted pair between two ring stages and the phase detector, which no project script repeats).
+At 27 C the calibration range bounded in delay holds at eight of the nine corner and supply points and over 40 mismatch samples, with sigma_ln = 0.0431. At ss and 0.35 V the window clears the balance by only 1.9 sigma_ln, because the mirror's exponent falls there (section 4). At 85 C and 0.35 V the window fails, because A falls further with temperature while d does not, so at ss no balance point lies inside it and the loop cannot lock, and at ff some mismatch samples have none (a one-off run outside CI of the extracted pair between two ring stages and the phase detector, which no project script repeats).
 
-V_CAL moves 3.4 to 12 times as far as its effect referred to V_ED (K of 0.082 to 0.294). The fine step in V_CAL, the ripple budget of 0.5 mV over K, is then 1.7 to 6.1 mV, and the integrator's share ratio and hold budget follow from it. V_top at 0.575 VDD after eleven coarse up steps of a (VDD - V_CAL) asks for a coarse share ratio a of about 0.075.
+V_CAL moves 3.4 to 12 times as far as its effect referred to V_ED (K of 0.082 to 0.290). The fine step in V_CAL, the ripple budget of 0.5 mV over K, is then 1.7 to 6.1 mV, and the integrator's share ratio and hold budget follow from it. V_top at 0.575 VDD after eleven coarse up steps of a (VDD - V_CAL) asks for a coarse share ratio a of about 0.075.
 
-The current into V_CAL of the resized branch is 4.5 to 81 fA at 27 C, at most 0.065 of the hold budget on 9 pF, against 0.47 pA at tt for the first pair's tuned gate.
+The current into V_CAL of the resized branch is 4.5 to 81 fA at 27 C, at most 0.064 of the hold budget on 9 pF, against 0.47 pA at tt for the first pair's tuned gate.
 
 The resized pair costs about as much a clock as the first one (section 9), so the core's cost remains the project's first performance problem.
 
@@ -246,24 +246,24 @@ The fit of ``make cost-fit`` on this tree gives the circuits below, with the wor
 ================  =========================================  =========  ===  =====  ======  =====
 circuit           netlist                                    equations  MOS  worst  fitted  error
 ================  =========================================  =========  ===  =====  ======  =====
-``schematic_5``   ``vcdl_pair_5`` from the tiler             290        79   0.935  0.933   -0 %
-``extracted_5``   ``vcdl_pair_5`` after RC extraction        546        79   1.600  1.644   +3 %
-``schematic_10``  ``vcdl_pair_10`` from the tiler            488        134  1.568  1.572   +0 %
-``extracted_10``  ``vcdl_pair_10`` after RC extraction       928        134  2.879  2.794   -3 %
+``schematic_5``   ``vcdl_pair_5`` from the tiler             290        79   0.467  0.506   +8 %
+``extracted_5``   ``vcdl_pair_5`` after RC extraction        550        79   0.758  0.799   +5 %
+``schematic_10``  ``vcdl_pair_10`` from the tiler            488        134  0.945  0.854   -10 %
+``extracted_10``  ``vcdl_pair_10`` after RC extraction       925        134  1.435  1.346   -6 %
 ================  =========================================  =========  ===  =====  ======  =====
 
-The coefficients are a = 2.779 us an equation and b = 1.606 us a MOS device. The fitted range is 290 to 928 equations and 79 to 134 MOS devices at exactly those solver options. A run outside it gets no ``cost_s_per_clock``, and its row fails with the reason in the post log, until the model is fitted again. Row ``cost_fit_current`` fails when a circuit of the fit no longer has the equations, MOS devices or solver options that the model records, so a change to either pair or to the bench's options asks for a new fit. Most of the cost an iteration follows the equations: of the 0.933 ms fitted for ``schematic_5``, 0.806 ms is the equations' term. The previous fit, on the first drawn pair, gave 0.776 ms for ``schematic_5`` at 289 equations, so the machine ran about 20 % slower an iteration in these runs for a circuit of the same size.
+The coefficients are a = 1.126 us an equation and b = 2.269 us a MOS device. The fitted range is 290 to 925 equations and 79 to 134 MOS devices at exactly those solver options. A run outside it gets no ``cost_s_per_clock``, and its row fails with the reason in the post log, until the model is fitted again. Row ``cost_fit_current`` fails when a circuit of the fit no longer has the equations, MOS devices or solver options that the model records, so a change to either pair or to the bench's options asks for a new fit. Most of the cost an iteration follows the equations: of the 0.799 ms fitted for ``extracted_5``, 0.619 ms is the equations' term. The previous fit, made before the mirror diodes of the pair's branches were tied at both ends, measured 0.935 ms for the same ``schematic_5`` in its worst run, so the machine took about half the seconds an iteration in these runs.
 
 On the extracted ``vcdl_pair_5`` the model predicts the costs below, from the iterations of each of the three runs of the fit. The seconds that the same runs measured stand beside them.
 
 ======  ==================  ==============  ==============  =====================
 corner  iterations a clock  points a clock  predicted       measured
 ======  ==================  ==============  ==============  =====================
-tt      2696.1 to 2704.3    758.1 to 759.0  4.43 to 4.45 s  3.74 to 3.93 s
-ss      2566.4 to 2573.4    723.0 to 723.5  4.22 to 4.23 s  3.41 to 4.26 s
-ff      2688.3 to 2724.7    766.9 to 767.9  4.42 to 4.48 s  3.88 to 4.71 s
+tt      2737.7 to 2742.9    757.6 to 758.4  2.19 s          2.01 to 2.25 s
+ss      2577.6 to 2588.3    723.7 to 724.4  2.06 to 2.07 s  1.65 to 1.81 s
+ff      2717.1 to 2775.4    766.9 to 768.1  2.17 to 2.22 s  1.73 to 1.85 s
 ======  ==================  ==============  ==============  =====================
 
-The measured seconds lie within 0.81 to 1.05 of the prediction, inside the 30 % that the cross-check allows. The resized pair takes about 5 % more iterations a clock at tt than the first pair (2558.4), with 546 equations against 552, so its cost in counts is about the same. ``pair_cost`` stays unmet at 4.22 to 4.48 s against 2.
+The measured seconds lie within 0.78 to 1.03 of the prediction, inside the 30 % that the cross-check allows. The resized pair takes about 7 % more iterations a clock at tt than the first pair (2558.4), with 550 equations against 552, so its cost in counts is about the same. ``pair_cost`` stays unmet at 2.06 to 2.22 s against 2. One more whole run (``make cost-check``) predicted 2.07 to 2.19 s for the pair and measured 0.85 to 0.92 of that. On the other three circuits of the fit it measured 0.69 to 0.98 of the prediction, and five of those nine readings lie outside the check's bounds of 0.7 to 1.3 in predicted over measured seconds, so ``make cost-check`` fails on them.
 
-The extraction is not always the same. In every run of the fit, Magic's resistance extraction inside sign-off gave ``vcdl_pair_5`` and ``vcdl_pair_10`` in another version, which differ in how the taps of a net are joined to the devices on it, and the counts moved with it (up to 1.4 % in iterations a clock at tt, ss and ff, and at ff and 0.35 V one more search clock). The simulator gave equal counts wherever the extracted netlist was the same, in the earlier runs of the first pair.
+The extraction is not always the same. In every run of the fit, Magic's resistance extraction inside sign-off gave ``vcdl_pair_5`` and ``vcdl_pair_10`` in another version, which differ in how the taps of a net are joined to the devices on it, and the counts moved with it (up to 2.1 % in iterations a clock at tt, ss and ff, and one search clock more or less at ff and in some mismatch samples). The simulator gave equal counts wherever the extracted netlist was the same, in the earlier runs of the first pair.
