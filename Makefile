@@ -170,7 +170,7 @@ build/klayout_lvs/%.ok: build/gds/%.gds checks/klayout_lvs.py checks/pending.py 
 build/guard_rings/%.ok: build/gds/%.gds checks/guard_rings.py checks/guard_rings.list checks/pending.py signoff/pending
 	$(call judge,guard_rings,python3 checks/guard_rings.py --list checks/guard_rings.list --cell $* $<)
 
-build/latchup/%.ok: build/gds/%.gds checks/latchup.py checks/pending.py signoff/pending
+build/latchup/%.ok: build/gds/%.gds checks/latchup.py checks/guard_rings.py checks/pending.py signoff/pending
 	$(call judge,latchup,python3 checks/latchup.py --cell $* $<)
 
 # Every cell's result is printed before a failure stops the build

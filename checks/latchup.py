@@ -20,6 +20,8 @@ import sys
 import klayout.db as db
 import numpy
 
+from guard_rings import CheckError, read_layout
+
 # layers as the kit's deck derives them
 LAYERS = {
     "Activ":       (1, 0),
@@ -31,11 +33,6 @@ LAYERS = {
 RULES = pathlib.Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 STEP = 0.01
 MARGIN = STEP * math.sqrt(2) / 2
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class CheckError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------ inputs ---
@@ -52,25 +49,6 @@ def kit_limit():
     if not isinstance(value, (int, float)) or value <= 0:
         raise CheckError(f"LU_b in {path} is not a length: {value!r}")
     return float(value)
-
-
-def read_layout(path, cell):
-    path = pathlib.Path(path)
-    try:
-        with open(path, "rb") as handle:
-            if handle.read(4) != GDS_HEADER:
-                raise CheckError(f"{path} is not a GDS file")
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    top = layout.cell(cell)
-    if top is None:
-        raise CheckError(f"{path} holds no cell {cell}")
-    return layout, top
 
 
 def regions(layout, top):

@@ -124,7 +124,7 @@ def test_garbled_layout_fails(tmp_path):
 
 def test_wrong_cell_fails(tmp_path):
     code, output = check(case(tmp_path, "within_limit"), cell="nocell")
-    assert code == 2 and "no cell nocell" in output, output
+    assert code == 2 and "nocell is not a top cell" in output, output
 
 
 def test_missing_rule_table_fails(tmp_path):
